@@ -1,0 +1,122 @@
+* Railsc comparator testbench
+.csparam vhalf = {vdd/2}
+
+* device under test
+Xdut clk run inp inn req above vin 0 railsc_comparator
+
+* supply, clock and enable
+Vvin vin 0 {vdd}
+Vclk clk_src 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
+Rclk clk_src clk 100
+Vrun run_src 0 pwl(0 0 22n 0 22.15n {vdd})
+Rrun run_src run 100
+
+* output rail stand-in on inp: a falling ramp plus a step source that the control block sets
+Vbase inp_src 0 0.5
+Vstep inp_step inp_src 0
+Vramp inp_ramp inp_step pwl(0 32m 300n 32m 5u -85.5m)
+Rinp inp_ramp inp 10
+Cinp inp 0 100p
+
+* soft-started reference on inn
+Vref ref_src 0 0.5
+Rref ref_src inn 100k
+Cref inn 0 3p
+
+* clock generator and buffer inputs
+Creq req 0 10f
+Cabove above 0 3f
+
+.control
+save v(clk) v(req) v(above) v(inp) v(inn) i(Vvin)
+
+* ramp inp down by 0.5 mV per clock period until the first decision below the threshold
+stop when time > 300n when v(above) < $&vhalf
+tran 50p 5u
+delete all
+let tflip = 0
+meas tran tflip when v(above)=$&vhalf fall=1 td=300n > /dev/null
+if tflip < 300n
+  echo "threshold search found no flip"
+  quit 1
+end
+
+* take the trip point halfway between the last decision above and the first below
+let tedge = 5n + 20n * floor((tflip - 5n) / 20n)
+let tbefore = tedge - 20n
+let dlast = 1
+let dfirst = 1
+let slast = 1
+let sfirst = 1
+let difference = v(inp) - v(inn)
+let fromsource = v(inp) - 0.5
+meas tran dlast find difference at=tbefore > /dev/null
+meas tran dfirst find difference at=tedge > /dev/null
+meas tran slast find fromsource at=tbefore > /dev/null
+meas tran sfirst find fromsource at=tedge > /dev/null
+if dlast > 0.5 or dfirst > 0.5 or slast > 0.5 or sfirst > 0.5
+  echo "trip point not read"
+  quit 1
+end
+let threshold = (dlast + dfirst) / 2
+let trip = (slast + sfirst) / 2
+
+* step inp around the trip point, one value per clock edge, set in each low phase
+compose offsets values 20m (-20m) 20m (-1m) 1m (-5m) 5m (-5m) 5m (-5m) 5m (-5m) 5m (-5m) 5m
+let count = length(offsets)
+let index = 0
+while index < count
+  let edge = tedge + 20n * (index + 1)
+  let settime = edge - 5n
+  let setvalue = trip + offsets[index] - (32m - 25e3 * (edge - 300n))
+  stop when time > $&settime
+  resume
+  delete all
+  alter vstep dc = $&setvalue
+  let index = index + 1
+end
+let tend = tedge + 20n * (count + 1) - 1n
+stop when time > $&tend
+resume
+delete all
+
+* read the decisions at 20 mV, at 1 mV each way and the energy of ten alternating decisions
+let t20 = 0
+let tbelow = 0
+let tabove = 0
+let charge = 0
+let edge20 = tedge + 40n - 2n
+let edgebelow = tedge + 80n - 2n
+let edgeabove = tedge + 100n - 2n
+let window = tedge + 120n - 2n
+let windowend = window + 200n
+meas tran t20 trig v(clk) val=$&vhalf rise=1 td=$&edge20 targ v(req) val=$&vhalf rise=1 td=$&edge20 > /dev/null
+meas tran tbelow trig v(clk) val=$&vhalf rise=1 td=$&edgebelow targ v(req) val=$&vhalf rise=1 td=$&edgebelow > /dev/null
+meas tran tabove trig v(clk) val=$&vhalf rise=1 td=$&edgeabove targ v(above) val=$&vhalf rise=1 td=$&edgeabove > /dev/null
+meas tran charge integ i(Vvin) from=$&window to=$&windowend > /dev/null
+if charge >= 0
+  echo "no supply charge read"
+  quit 1
+end
+
+* report, leaving out a delay whose decision did not finish while clk was high
+let threshold_mv = threshold * 1000
+let energy_fj = -charge * $&vhalf * 2 / 10 * 1e15
+echo
+echo "threshold_mv = $&threshold_mv"
+echo "energy_fj = $&energy_fj"
+if tbelow > 0 and tbelow < 10n and tabove > 0 and tabove < 10n
+  let tdec_1mv_ns = max(tbelow, tabove) * 1e9
+  echo "tdec_1mv_ns = $&tdec_1mv_ns"
+else
+  echo "a 1 mV decision did not finish while clk was high"
+end
+if t20 > 0 and t20 < 10n
+  let tclk_req_20mv_ns = t20 * 1e9
+  echo "tclk_req_20mv_ns = $&tclk_req_20mv_ns"
+else
+  echo "the 20 mV request did not rise while clk was high"
+end
+shell $ROOT/scripts/cpu_seconds $$
+.endc
+.end

@@ -1,0 +1,21 @@
+Railsc shutdown current bench
+
+.include $ROOT/build/synth/railsc_seq.spice
+.include $ROOT/bench/sources.inc
+.include $ROOT/spice/railsc.sp
+
+* en held low with the clock running, sequencer on kit transistors
+Venable en 0 0
+Xdut vin 0 vout vref clk en pgood railsc
+
+.save i(Vsupply)
+.tran 50p 1u
+
+.control
+run
+meas tran iin_avg avg i(vsupply) from=500n to=1u
+let iin_ua = -iin_avg * 1e6
+print iin_ua
+shell $ROOT/scripts/cpu_seconds $$
+.endc
+.end

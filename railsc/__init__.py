@@ -1,0 +1,1 @@
+"""Railsc measurements and run scripts."""

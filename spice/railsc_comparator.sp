@@ -1,0 +1,88 @@
+* Railsc clocked comparator
+.subckt railsc_comparator clk run inp inn req above vin vss
+
+* Gate the clock with run
+XMG1 reset clk gate1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, sized for the tail gate load
+XMG2 gate1 run vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, sized for the tail gate load
+XMG3 reset clk vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the rising edge only ends a decision
+XMG4 reset run vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* Derive the evaluate phase and the delayed latch reset
+* The latch reset rises through a weak pull-up, so the latch is cleared only after the tail
+* switch has opened and req has been held a little past the falling clock edge.
+XME1 eval reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XME2 eval reset vin vin sky130_fd_pr__pfet_01v8 w=1.0 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise releases the latch reset early
+XME3 latchreset eval vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast release of the latch reset
+XME4 latchreset eval vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak on purpose, sets the reset delay
+
+* Charge-limited tail
+XC1 ctail vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 210 fF, holds common within 0.15 V of vin through a decision
+XMT1 ctail eval vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ recharges ctail within the low phase at ss_cold
+XMT2 common reset ctail vin sky130_fd_pr__pfet_01v8 w=2.0 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch, wider costs more gate energy than it saves in delay
+
+* Input pair
+* The inp side carries 5 x 3.2 + 1.1 um against 4 x 3.2 um on the inn side (ratio 1.34), so it
+* needs about 15 mV more gate voltage for the same current. Because the pair runs in weak to
+* moderate inversion, the trip point scales with n Ut ln(1.34) and moves with temperature.
+* Dummy fingers, held off with gate at source, give xn the same drain capacitance as xp.
+XMA1 xp inp common common sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ with the inn side, W x L of 7.68 um2 or more per side
+XMA2 xp inp common common sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ with the inn side, W x L of 7.68 um2 or more per side
+XMA3 xp inp common common sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ with the inn side, W x L of 7.68 um2 or more per side
+XMA4 xp inp common common sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ with the inn side, W x L of 7.68 um2 or more per side
+XMA5 xp inp common common sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ with the inn side, W x L of 7.68 um2 or more per side
+XMA6 xp inp common common sky130_fd_pr__pfet_01v8 w=1.1 l=0.6 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ extra width that sets the 15 mV trip point
+XMB1 xn inn common common sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ W x L of 7.68 um2, 3.0 mV pair sigma
+XMB2 xn inn common common sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ W x L of 7.68 um2, 3.0 mV pair sigma
+XMB3 xn inn common common sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ W x L of 7.68 um2, 3.0 mV pair sigma
+XMB4 xn inn common common sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ W x L of 7.68 um2, 3.0 mV pair sigma
+XMD1 xn common common common sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ dummy, matches the drain of A5
+XMD2 xn common common common sky130_fd_pr__pfet_01v8 w=1.1 l=0.6 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ dummy, matches the drain of A6
+
+* Latch
+* The latch PMOS wells sit on their sources, which removes the body effect on a device whose
+* source never gets closer than 0.2 V to vin.
+XML1 dp dn xp xp sky130_fd_pr__pfet_01v8 w=1.5 l=0.6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ area for latch offset, body at source
+XML2 dn dp xn xn sky130_fd_pr__pfet_01v8 w=1.5 l=0.6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ area for latch offset, body at source
+XML3 dp dn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ regeneration gain against dp and dn load
+XML4 dn dp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ regeneration gain against dp and dn load
+
+* Reset the latch and equalize the integration nodes
+* xp and xn are not pulled to vss. They discharge through the latch PMOS to about one PMOS
+* threshold, so the next decision starts there and the tail does not recharge them from 0 V.
+XMR1 dp latchreset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clears dp within the low phase
+XMR2 dn latchreset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clears dn within the low phase
+XMR3 xp latchreset xn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, removes the memory of the last decision
+
+* Buffer the decision
+* The high side of dp and dn stops near the tail cut-off (1.35 to 1.6 V), which is within one
+* PMOS threshold of vin, so these inverters draw no static current.
+XMQ1 belowb dp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on dp
+XMQ2 belowb dp vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on dp
+XMQ3 aboveb dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches the load of dp
+XMQ4 aboveb dn vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches the load of dp
+XMQ5 req belowb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMQ6 req belowb vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the 10 fF clock generator input
+
+* Hold the last decision, clear it while run is low
+XMH1 above aboveb hold1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMH2 hold1 holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMH3 above aboveb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMH4 above holdb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMH5 holdb belowb hold2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of three
+XMH6 hold2 above hold3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of three
+XMH7 hold3 run vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of three
+XMH8 holdb belowb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMH9 holdb above vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMH10 holdb run vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* Estimated wire loads
+CWcommon common vss 3f
+CWxp xp vss 1f
+CWxn xn vss 1f
+CWdp dp vss 1f
+CWdn dn vss 1f
+CWreset reset vss 2f
+CWeval eval vss 1f
+CWlatchreset latchreset vss 1f
+CWctail ctail vss 1f
+.ends railsc_comparator
