@@ -1,10 +1,11 @@
 Railsc regulation bench
 
-* A toggle cycle lasts about 50 pC over the load current, so the run
-* covers at least two of them after the wake.
+* A toggle cycle at light load lasts up to about 70 pC over the load current.
+* Phase 1 takes up to two thirds of it, so 1.8 cycles after the wake always
+* hold one whole cycle between like edges of p1.
 .param iload=200u
 .param tsettle=2.5u
-.param tstop={tsettle + max(1.5u, 100p/iload)}
+.param tstop={tsettle + max(1.5u, 130p/iload)}
 
 .model seq_model d_cosim simulation="$ROOT/build/cosim/railsc_seq_cosim.so"
 .include $ROOT/bench/seq_cosim.inc

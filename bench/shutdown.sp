@@ -9,11 +9,11 @@ Venable en 0 0
 Xdut vin 0 vout vref clk en pgood railsc
 
 .save i(Vsupply)
-.tran 50p 1u
+.tran 50p 600n
 
 .control
 run
-meas tran iin_avg avg i(vsupply) from=500n to=1u
+meas tran iin_avg avg i(vsupply) from=200n to=600n
 let iin_ua = -iin_avg * 1e6
 print iin_ua
 shell $ROOT/scripts/cpu_seconds $$

@@ -1,6 +1,7 @@
 """Measurements on transient waveforms of the converter."""
 
 import numpy as np
+from scipy.integrate import trapezoid
 
 from railsc.waves import WaveError
 
@@ -43,7 +44,7 @@ def average(time, signal, start, stop):
     inside = (time > start) & (time < stop)
     points = np.concatenate(([start], time[inside], [stop]))
     values = np.interp(points, time, signal)
-    return np.trapezoid(values, points) / (stop - start)
+    return trapezoid(values, points) / (stop - start)
 
 
 def cycle_window(edges, start, period=None):
@@ -67,9 +68,22 @@ def cycle_window(edges, start, period=None):
 
 
 def toggle_mean(time, vout, phase1, start, level):
-    """Mean output over whole toggle cycles (phase-1 rising edge to rising edge)."""
+    """Mean output over whole toggle cycles after start.
+
+    A whole cycle runs between like edges of phase 1. Both the rising and the
+    falling edges are tried, and the longer window is kept, because at light
+    load a cycle can be most of the record.
+    """
     time, vout, phase1 = _check(time, vout, phase1)
-    first, last = cycle_window(crossings(time, phase1, level), start)
+    windows = []
+    for rising in (True, False):
+        try:
+            windows.append(cycle_window(crossings(time, phase1, level, rising), start))
+        except WaveError:
+            continue
+    if not windows:
+        raise WaveError(f"fewer than two like edges of phase 1 after {start:.4g} s, so no whole cycle")
+    first, last = max(windows, key=lambda window: window[1] - window[0])
     return average(time, vout, first, last)
 
 

@@ -16,7 +16,7 @@ start=$(date +%s)
 for config in signoff/*.toml; do
     case "$config" in *.limits.toml) continue ;; esac
     echo "check: signoff run $config"
-    if ! signoff run "$config"; then
+    if ! signoff run -j "$(nproc)" "$config"; then
         failed=1
     fi
 done

@@ -49,10 +49,22 @@ def test_toggle_mean_from_case(cases):
     assert 0.515 < mean < 0.525
 
 
+@pytest.mark.parametrize("rising_first", [True, False])
+def test_toggle_mean_takes_the_longer_of_rising_and_falling_windows(rising_first):
+    # One toggle cycle of 4 us: phase 1 for 2.6 us at 0.50 V, phase 2 for
+    # 1.4 us at 0.56 V. Only one kind of edge closes a whole cycle in 6 us.
+    time = np.linspace(0, 6e-6, 60001)
+    offset = 0.2e-6 if rising_first else 2.9e-6
+    phase1 = np.where(((time - offset) % 4e-6) < 2.6e-6, 1.8, 0.0)
+    vout = np.where(phase1 > 0.9, 0.50, 0.56)
+    mean = measure.toggle_mean(time, vout, phase1, 0.1e-6, 0.9)
+    assert mean == pytest.approx(0.521, abs=2e-4)
+
+
 def test_toggle_mean_needs_a_whole_cycle():
     time = np.linspace(0, 1e-6, 1001)
     phase1 = square(time, 0.8e-6, delay=0.1e-6)
-    with pytest.raises(WaveError, match="no whole cycle"):
+    with pytest.raises(WaveError, match="like edges"):
         measure.toggle_mean(time, np.full_like(time, 0.5), phase1, 0.5e-6, 0.9)
 
 
