@@ -13,17 +13,16 @@ import numpy as np  # noqa: E402
 from railsc import measure  # noqa: E402
 from railsc.waves import read_waves  # noqa: E402
 
-RUN = pathlib.Path("build/signoff/railsc.sim.regulation/spec/regulation/tt")
+RUN = pathlib.Path("build/signoff/railsc.sim.regulation/spec/regulation/tt_iload_0.0002_vdd_1.8")
 PLOT = pathlib.Path("build/main/railsc_tt.png")
 
 
 def main():
     # Run the regulation bench at tt, 200 uA
-    print("main: signoff sim signoff/railsc.toml regulation --corner tt", flush=True)
-    result = subprocess.run(
-        ["signoff", "sim", "signoff/railsc.toml", "regulation", "--corner", "tt", "--samples", "0"],
-        check=False,
-    )
+    command = ["signoff", "sim", "signoff/railsc.toml", "regulation", "--corner", "tt", "--samples", "0",
+               "--at", "iload=200e-6", "--at", "vdd=1.8"]
+    print("main: " + " ".join(command), flush=True)
+    result = subprocess.run(command, check=False)
     if result.returncode != 0:
         return result.returncode
     waves = read_waves(RUN / "waves.txt", required=("time", "vout", "en", "p1", "vin"))
