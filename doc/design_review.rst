@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design began. Each
-finding below has a failing case, a fix in the plan and the test or run that
-now covers it.
+The Railsc architecture was reviewed against the specification before design
+began. Each finding below has a failing case, a fix in the architecture and
+the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1

@@ -43,7 +43,32 @@ clk ----->|                                              |---> pgood
 
 ## Results
 
-RESULTS_TABLE
+All figures come from `signoff run signoff/railsc.toml` inside `.ci/run` on a clean clone of commit e929266 (2026-12-21, 8 cores), on the schematics with estimated wire loads. No figure comes from an extracted layout yet, because the power stage is not drawn, and the model is not built. "Worst" is the figure nearest its limit over the corners (tt, ss_cold, ff_hot), the `at` points and the 8 mismatch samples that the row names.
+
+| Row | Limit | Worst | Range | Source | Status |
+|---|---|---|---|---|---|
+| regulates_tt: mean output, 200 uA, tt | 470 to 560 mV | 520.8 mV | 520.8 | schematic | met |
+| regulates: mean output, 200 uA | 470 to 560 mV | 528.5 mV (ff_hot) | 512.9 to 528.5 | schematic | met |
+| vout_mean: 10 to 400 uA, 1.7 to 1.9 V | 470 to 560 mV | 535.7 mV (ff_hot, 10 uA, 1.9 V) | 502.4 to 535.7 | schematic, not yet extracted | met on the schematic |
+| efficiency_300u: 300 uA, 1.8 V, tt | at least 60% | 72.1% | 72.1 | schematic, not yet extracted | met on the schematic |
+| wake: 200 uA | at most 2 us | 1.25 us (ss_cold) | 0.83 to 1.25 | schematic | met |
+| undershoot: 20 to 400 uA step | at most 110 mV | 31.2 mV (tt) | 21.1 to 31.2 | schematic | met |
+| shutdown_current: ff_hot | at most 3 uA | 0.014 uA | 0.014 | schematic, sequencer on kit cells | met |
+| idle_current: tt, no load | at most 10 uA | 5.77 uA | 5.77 | schematic, sequencer on kit cells | met |
+| model_efficiency: 100 to 400 uA, 1.8 V | at least 50% | none | | model, not built | pending |
+| efficiency_300u_stretch (stretch) | at least 70% | 72.1% | 72.1 | schematic | met |
+| wake_peak_current (stretch) | at most 5 mA | 3.25 mA (ff_hot) | 2.46 to 3.25 | schematic | met |
+| loop_settles: mean after the step | 470 to 560 mV | 505.9 mV (ss_cold) | 505.9 to 523.8 | schematic | met |
+| vout_mean_mismatch: 8 samples, tt | 470 to 560 mV | 525.7 mV | 520.7 to 525.7 | schematic | met |
+| wake_mismatch: 8 samples, tt | at most 2 us | 1.009 us | 0.967 to 1.009 | schematic | met |
+| model_agreement: efficiency at 300 uA | at most 3 pp | none | | model, not built | pending |
+| sequencer_bench | 0 failures | none | | bench not built | pending |
+| sequencer_reset | 0 unknown outputs | none | | bench not built | pending |
+| flow_setup_slack | at least 0 ns | none | | flow not built | pending |
+| flow_hold_slack | at least 0 ns | none | | flow not built | pending |
+| flow_violations | 0 | none | | flow not built | pending |
+
+The last line of that run was SIGNOFF OPEN: every failed item is in signoff/pending. The signoff run took 1232 s of wall time, and the whole of `.ci/run`, with the builds and pytest, 1248 s. Its 40 ngspice runs took 9267 s of CPU time together (cpu_s in each run's log). A 10 uA regulation run is the longest at 590 to 650 s, and the idle run, with the sequencer on kit transistors, takes 480 s. A 200 uA regulation or wake run takes 110 to 200 s.
 
 ## Running it
 
@@ -72,6 +97,6 @@ While you design, `signoff sim signoff/railsc.toml BENCH --corner tt --samples 0
 | clkgen | dead12_ns and dead21_ns at the switch gates, skew_ns, toggle_errors, reset_errors, shutdown_na |
 | softstart | tau_us, ref_final_mv |
 
-The whole-circuit benches use the plan's sources: clk through 100 ohm with 200 ps edges, vref through 10 kohm, en with 1 ns edges, vin through 1 ohm, and the processor profile (a triangular spike every 40 ns with 2 ns rise and 8 ns fall, plus 10% leakage) with 100 pF. The measurements are in the Python package railsc/ (numpy), run as post scripts on the waveforms that each deck writes in its run folder.
+The whole-circuit benches use the same sources: clk through 100 ohm with 200 ps edges, vref through 10 kohm, en with 1 ns edges, vin through 1 ohm, and the processor profile (a triangular spike every 40 ns with 2 ns rise and 8 ns fall, plus 10% leakage) with 100 pF. The measurements are in the Python package railsc/ (numpy and scipy), run as post scripts on the waveforms that each deck writes in its run folder.
 
 Documents: doc/datasheet.md, doc/design_review.rst (the review's findings and the tests that cover them) and doc/design_notes.md (each design failure with its cause and fix, and the attempts at missed budgets).

@@ -20,11 +20,11 @@ Gate energy of switches and drivers, budget 2 pJ per full period:
 | 2 | S1 at L = 0.15 um, Wp/Wn 1.6, last stage taper 4.5 | 2.07 | 120 (80 ns settle) |
 | 3 | widths shared out again from measured sensitivities, last stages 5 (PMOS switches) and 6.5 (NMOS switches), every switch 6% wider after the settling fix | 1.95 | 123.8 |
 
-The budget holds at tt (1.95 pJ) and ss_cold (1.64 pJ) and is missed at ff_hot (2.33 pJ), because gate energy scales with the square of the 1.9 V supply and the ff gate charge is higher. Meeting 2 pJ there needs about 15% less switch width, which puts Ro at ss_cold above 130 ohm. The budget is the plan's, not a row of the specification; the model will carry the figure of each corner.
+The budget holds at tt (1.95 pJ) and ss_cold (1.64 pJ) and is missed at ff_hot (2.33 pJ), because gate energy scales with the square of the 1.9 V supply and the ff gate charge is higher. Meeting 2 pJ there needs about 15% less switch width, which puts Ro at ss_cold above 130 ohm. The budget comes from the Railsc architecture, not from a row of the specification, and the model will carry the figure of each corner.
 
 ## Clock generator
 
-Bench `clkgen` loads the clock generator with a stand-in of the stage's driver chains. The dead time at the switch gates is 0.87 and 0.90 ns at tt, 1.13 and 1.17 ns at ss_cold and 0.71 and 0.74 ns at ff_hot, in the two directions, against 0.5 to 1.5 ns.
+The clock generator was designed against a stand-in of the stage's driver chains. Bench `clkgen` now loads it with the real stage, and the dead time at the switch gates is 0.90 and 0.89 ns at tt, 1.19 and 1.19 ns at ss_cold and 0.73 and 0.72 ns at ff_hot in the two directions, against 0.5 to 1.5 ns, with a driver skew of 0.09, 0.12 and 0.07 ns.
 
 - The first cut leaked 329 nA at ff_hot in shutdown, mostly through its output buffers. pfet_01v8 at L = 0.15 um leaks about 48 nA/um at ff_hot with the full supply across it, against about 2 pA/um at 0.25 um. Every PMOS of the block is drawn at 0.25 um, which brought the leakage to 0.32 nA.
 - The longer PMOS pushed the dead time at ss_cold to 1.29 ns. The delay chain's length was cut from 0.5 to 0.45 um, which gives 0.71 to 1.17 ns over the corners.
