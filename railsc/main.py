@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 from railsc import measure  # noqa: E402
 from railsc.waves import read_waves  # noqa: E402
 
-RUN = pathlib.Path("build/signoff/railsc.sim.regulation/spec/regulation/tt_iload_0.0002_vdd_1.8")
+RUNS = pathlib.Path("build/signoff/railsc.sim.regulation/spec/regulation")
 PLOT = pathlib.Path("build/main/railsc_tt.png")
 
 
@@ -25,7 +25,12 @@ def main():
     result = subprocess.run(command, check=False)
     if result.returncode != 0:
         return result.returncode
-    waves = read_waves(RUN / "waves.txt", required=("time", "vout", "en", "p1", "vin"))
+    # signoff sim empties its folder first, so the one run folder is this run's
+    folders = sorted(RUNS.glob("tt*"))
+    if len(folders) != 1:
+        print(f"main: expected one run folder under {RUNS}, found {len(folders)}", file=sys.stderr)
+        return 1
+    waves = read_waves(folders[0] / "waves.txt", required=("time", "vout", "en", "p1", "vin"))
 
     # Mark enable and the wake time
     time = waves["time"]

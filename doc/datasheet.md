@@ -6,9 +6,9 @@ Every figure below comes from the schematics with estimated wire loads, simulate
 
 ## Operation
 
-After en rises, the sequencer synchronises it in three clock cycles and then raises run and ss_release. The reference ramp (100 kohm and 3 pF, about 0.36 us with the 10 kohm source at tt) lets the comparator pull vout up. After a 64-cycle count (1.28 us), ss_bypass shorts the ramp resistor, and pgood rises at the first decision above the threshold. From then on the sequencer's clock is stopped. en low clears the sequencer at once, holds both phases off and disconnects vref.
+After en rises, the sequencer synchronises it in three clock cycles and then raises run and ss_release. The reference ramp (100 kohm and 3 pF, a time constant of 0.36 us with the 10 kohm source at tt in bench softstart) lets the comparator pull vout up. After a 64-cycle count (1.28 us), ss_bypass shorts the ramp resistor, and pgood rises at the first decision above the threshold. From then on the sequencer's clock is stopped. en low clears the sequencer at once, holds both phases off and disconnects vref.
 
-The loop regulates the valley of vout at a threshold 15 mV above the reference (15.8 mV at tt), so the mean output sits about 20 mV above 0.50 V at 200 uA. At light load each toggle is a charge-sharing step of 20 to 40 mV, which raises the mean.
+The loop regulates the valley of vout at a threshold 15 mV above the reference (15.8 mV at tt in bench comparator), so the mean output sits about 20 mV above 0.50 V at 200 uA. At light load each toggle is a charge-sharing step of 20 to 40 mV, which raises the mean.
 
 ## Electrical characteristics
 
