@@ -8,10 +8,12 @@ CELL_SPICE := $(HD_LIB)/spice/sky130_fd_sc_hd.spice
 VLNGGEN := $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
 PYTHON ?= python3
 RTL := rtl/railsc_seq.sv rtl/railsc_seq_cosim.sv
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 
-.PHONY: all cosim synth main test check setup clean
+.PHONY: all cosim synth main test check setup clean crossings layout layout-check layout-png
 
-all: cosim synth
+all: cosim synth layout layout-check
 
 cosim: build/cosim/railsc_seq_cosim.so
 
@@ -33,6 +35,40 @@ build/synth/railsc_seq.json: rtl/railsc_seq.sv scripts/synth_seq.tcl
 build/synth/railsc_seq.spice: build/synth/railsc_seq.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< $(CELL_SPICE) $@
 
+# Drawn power stage
+layout: build/layout/railsc_stage.gds
+
+build/layout/railsc_stage.gds: layout/railsc_stage.tcl
+	@echo "layout: drawing railsc_stage"
+	@mkdir -p build/layout
+	$(MAGIC) layout/railsc_stage.tcl > build/layout/magic.log 2>&1 || (cat build/layout/magic.log; false)
+	@grep "^layout:" build/layout/magic.log
+	@if grep -q "problems occurred" build/layout/magic.log; then grep -B2 "problems occurred" build/layout/magic.log; false; fi
+
+# LVS of a copy with the substrate cut under every n-device ring, so that a
+# ring which reaches vss only through the substrate shows as an open. It is
+# kept apart from layout, so that a planted layout fault still builds.
+layout-check: build/layout/check/lvs.ok
+
+build/layout/check/lvs.ok: layout/railsc_stage.tcl spice/railsc_stage.sp
+	@echo "layout-check: extracting the copy with cut substrate"
+	@rm -rf build/layout/check && mkdir -p build/layout/check
+	LAYOUT_CHECK=1 LAYOUT_OUT=build/layout/check $(MAGIC) layout/railsc_stage.tcl \
+	    > build/layout/check/magic.log 2>&1 || (cat build/layout/check/magic.log; false)
+	@echo "layout-check: netgen LVS against spice/railsc_stage.sp"
+	cd build/layout/check && netgen -batch lvs "railsc_stage_check.spice railsc_stage_check" \
+	    "../../../spice/railsc_stage.sp railsc_stage" $(NETGEN_SETUP) lvs.report > netgen.log 2>&1
+	@if grep -q "Circuits match uniquely" build/layout/check/lvs.report; then \
+	    echo "layout-check: LVS match"; touch $@; \
+	else \
+	    grep -A40 "Subcircuit summary" build/layout/check/lvs.report | tail -40; \
+	    echo "layout-check: LVS mismatch, see build/layout/check/lvs.report"; false; \
+	fi
+
+# Picture of the layout for the documents
+layout-png: build/layout/railsc_stage.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/railsc_stage.gds -rd png=doc/railsc_stage_layout.png
+
 # One whole-circuit run at tt with a plot of wake and regulation
 main: all
 	$(PYTHON) -m railsc.main
@@ -46,6 +82,10 @@ test:
 # Unit tests, then signoff run on every configuration in signoff/
 check: all
 	bash scripts/check.sh
+
+# Block benches at the crossings of the ranges, outside CI
+crossings: all
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

@@ -2,7 +2,15 @@
 .csparam vhalf = {vdd/2}
 
 * device under test
-Xdut clk run inp inn req above vin 0 railsc_comparator
+Xdut clk run check inp inn req above vin 0 railsc_comparator
+
+* check decisions as the sequencer gives them: one clock period in four, moved
+* just after the falling clk edge, through a kit buffer and its wire
+Vtrain train 0 pulse(0 {vdd} 15.4n 100p 100p 19.9n 80n)
+Vcheckon checkon 0 0
+Bcheck check_q 0 v = v(train) * v(checkon)
+Xbuf_check check_q 0 0 vin vin check sky130_fd_sc_hd__buf_2
+Ccheck check 0 10f
 
 * supply, clock and enable
 Vvin vin 0 {vdd}
@@ -99,6 +107,113 @@ if charge >= 0
   quit 1
 end
 
+* start the check decisions while the check train is low
+let checkstart = 80n * (floor((tend - 5n) / 80n) + 1) + 5n
+stop when time > $&checkstart
+resume
+delete all
+alter vcheckon dc = 1
+
+* step inp down by 2 mV per check decision from 2 mV above the regulation trip point
+let checkedge = checkstart + 20n
+let coarse = 0
+let coarselast = 30
+let checkfound = 0
+let checkbelow = 0
+let checkabove = 0
+let sourcebelow = 0
+let sourceabove = 0
+let lastedge = 0
+while coarse < coarselast
+  let edge = checkedge + 80n * coarse
+  let settime = edge - 5n
+  let readtime = edge + 10n
+  let level = trip + 2m - 2m * coarse
+  let setvalue = level - (32m - 25e3 * (edge - 300n))
+  let lastedge = edge
+  stop when time > $&settime
+  resume
+  delete all
+  alter vstep dc = $&setvalue
+  stop when time > $&readtime
+  resume
+  delete all
+  if v(above)[length(time) - 1] < $&vhalf
+    let checkbelow = edge
+    let sourcebelow = level
+    let coarselast = coarse
+  else
+    let checkabove = edge
+    let sourceabove = level
+    let coarse = coarse + 1
+  end
+end
+
+* step back up and repeat the last 2 mV in 0.5 mV steps
+if checkbelow > 0 and checkabove > 0
+  let fine = 1
+  let finebelow = 0
+  while fine < 4
+    let edge = checkedge + 80n * (coarselast + fine)
+    let settime = edge - 5n
+    let readtime = edge + 10n
+    let level = trip + 2m - 2m * (coarselast - 1) - 0.5m * fine
+    let setvalue = level - (32m - 25e3 * (edge - 300n))
+    let lastedge = edge
+    stop when time > $&settime
+    resume
+    delete all
+    alter vstep dc = $&setvalue
+    stop when time > $&readtime
+    resume
+    delete all
+    if v(above)[length(time) - 1] < $&vhalf
+      let finebelow = edge
+      let sourcebelow = level
+      let fine = 4
+    else
+      let checkabove = edge
+      let sourceabove = level
+      let fine = fine + 1
+    end
+  end
+  if finebelow > 0
+    let checkbelow = finebelow
+  end
+  let checkfound = 1
+end
+
+* time one more check decision at 20 mV above the check trip point, after
+* regulation decisions below have cleared above
+let tcheck = 0
+if checkfound > 0
+  let edge = lastedge + 80n
+  let settime = edge - 5n
+  let readtime = edge + 10n
+  let setvalue = (sourceabove + sourcebelow) / 2 + 20m - (32m - 25e3 * (edge - 300n))
+  stop when time > $&settime
+  resume
+  delete all
+  alter vstep dc = $&setvalue
+  stop when time > $&readtime
+  resume
+  delete all
+  let edgecheck = edge - 2n
+  meas tran tcheck trig v(clk) val=$&vhalf rise=1 td=$&edgecheck targ v(above) val=$&vhalf rise=1 td=$&edgecheck > /dev/null
+end
+
+* take the check trip point halfway between the last check decision above and the first below
+let clast = 1
+let cfirst = 1
+let checkdifference = v(inp) - v(inn)
+if checkfound > 0
+  meas tran clast find checkdifference at=checkabove > /dev/null
+  meas tran cfirst find checkdifference at=checkbelow > /dev/null
+  if clast > 0.5 or cfirst > 0.5
+    let checkfound = 0
+  end
+end
+
 * report, leaving out a delay whose decision did not finish while clk was high
 let threshold_mv = threshold * 1000
 let energy_fj = -charge * $&vhalf * 2 / 10 * 1e15
@@ -116,6 +231,18 @@ if t20 > 0 and t20 < 10n
   echo "tclk_req_20mv_ns = $&tclk_req_20mv_ns"
 else
   echo "the 20 mV request did not rise while clk was high"
+end
+if checkfound > 0
+  let threshold_check_mv = (clast + cfirst) / 2 * 1000
+  echo "threshold_check_mv = $&threshold_check_mv"
+  if tcheck > 0 and tcheck < 10n
+    let tcheck_20mv_ns = tcheck * 1e9
+    echo "tcheck_20mv_ns = $&tcheck_20mv_ns"
+  else
+    echo "the 20 mV check decision did not finish while clk was high"
+  end
+else
+  echo "the check threshold search found no flip"
 end
 shell $ROOT/scripts/cpu_seconds $$
 .endc

@@ -1,8 +1,11 @@
 Railsc efficiency bench
 
+* The window runs at least 1.3 us from the first toggle into phase 1 after
+* tsettle, which comes within 0.16 us, and its end is picked among the edges
+* of one more repeat of the toggle pattern (0.68 us at 300 uA and tt).
 .param iload=300u
 .param tsettle=2.5u
-.param tstop={tsettle + 1.5u}
+.param tstop={tsettle + 2.2u}
 
 .model seq_model d_cosim simulation="$ROOT/build/cosim/railsc_seq_cosim.so"
 .include $ROOT/bench/seq_cosim.inc
@@ -15,7 +18,7 @@ Vsense vout load 0
 Xload load 0 processor iavg={iload}
 
 .save v(vout) v(vin) v(en) v(xdut.p1) i(Vsupply) i(Vsense)
-.tran 50p {tstop}
+.tran 500p {tstop}
 
 .control
 run

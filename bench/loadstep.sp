@@ -17,7 +17,8 @@ Vstep step 0 pwl(0 20u {tstep} 20u {tstep + 2n} 400u)
 Bload load 0 I = v(step) * tanh(v(load)/50m)
 
 .save v(vout) v(vin) v(xdut.p1) i(Vsense)
-.tran 50p {tstop}
+* 500 ps moved the undershoot by 1.5 mV against 50 ps, 200 ps by 0.5 mV
+.tran 200p {tstop}
 
 .control
 run

@@ -18,7 +18,7 @@ Vsense vout load 0
 Xload load 0 processor iavg={iload}
 
 .save v(vout) v(vin) v(en) v(xdut.p1) i(Vsupply) i(Vsense)
-.tran 50p {tstop}
+.tran 500p {tstop}
 
 .control
 run

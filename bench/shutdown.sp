@@ -9,7 +9,7 @@ Venable en 0 0
 Xdut vin 0 vout vref clk en pgood railsc
 
 .save i(Vsupply)
-.tran 50p 600n
+.tran 500p 600n
 
 .control
 run

@@ -12,16 +12,17 @@ Xdut vin 0 vout vref clk en pgood railsc
 Vsense vout load 0
 Xload load 0 processor iavg={iload}
 
-* 2.9 us after en shows whether vout stays above 475 mV past the 2 us limit
-.save v(vout) v(vin) v(en) i(Vsupply)
-.tran 50p 3u
+* 2.9 us after en shows whether vout stays above 475 mV past the 2 us limit,
+* and holds 0.8 us of vout after a pgood as late as 2 us after en.
+.save v(vout) v(vin) v(en) v(pgood) i(Vsupply)
+.tran 500p 3u
 
 .control
 run
 let iin = -i(vsupply)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt vout vin iin en
+wrdata waves.txt vout vin iin en pgood
 shell $ROOT/scripts/cpu_seconds $$
 .endc
 .end

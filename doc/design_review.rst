@@ -66,3 +66,107 @@ the test or run that now covers it.
        vout and its deep n-well to vin.
      - The schematic follows the fix. LVS of the drawn stage comes with its
        layout, in a configuration of kind analog.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read and run against the plan. These findings
+changed the sequencer, the comparator, the measurements and the CI plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7
+     - Wake at ss_cold, 400 uA, 1.7 V. The rail settles near 502 mV, under
+       the regulation threshold, so no decision reads above and pgood stays
+       low 3.9 us after en.
+     - pgood fails in regulation
+     - pgood comes from check decisions at a threshold about 30 mV lower
+       (R11).
+     - Rows pgood_in_regulation and pgood_vout_min of signoff/railsc.toml:
+       bench ``wake`` at 400 uA and 1.7 V, every corner, at -20 and 85 C.
+   * - R8
+     - CI time. ``.tran 50p`` caps every deck's internal step at 50 ps, so
+       a 4 us run takes at least 80,000 points.
+     - CI over 30 minutes once the stage is extracted
+     - Each deck's step cap is chosen by a recorded comparison with the
+       50 ps run at tt.
+     - The comparison in doc/design_notes.md; every run prints ``cpu_s``,
+       and the README records the CI times.
+   * - R9
+     - Efficiency at 300 uA, tt. The window held whole processor cycles but
+       ended at another vout, so the stored energy changed across it and the
+       figure moved by up to 1.6 points with the window.
+     - measurement error near a limit
+     - The window runs between toggles into phase 1, at least 1.3 us apart,
+       ends where vout is nearest its starting value, and the input energy
+       is corrected for the change of energy stored at vout.
+     - Tests of ``measure.efficiency`` with records whose stored energy
+       rises and falls across the window; row efficiency_300u.
+   * - R10
+     - Idle at tt. The current was averaged over 0.5 us just after pgood,
+       which may hold no toggle.
+     - measurement may read low
+     - The average is taken over whole toggle cycles after the rail has
+       settled.
+     - Bench ``idle`` (row idle_current) and the tests of its measurement.
+   * - R11
+     - A pgood check from ss_bypass on reads above while ref is still low,
+       and a check that requests no packet lets vout fall by a spike.
+     - pgood false, or regulation 30 mV low
+     - Single check decisions, one in four cycles, from the eighth cycle
+       after ss_bypass. The lower threshold comes from extra input width on
+       the inn side that the check switches in. Every other decision
+       regulates.
+     - Rows pgood_in_regulation and pgood_vout_min (least vout after pgood
+       at least 475 mV).
+   * - R12
+     - pgood waits for a decision above the regulation threshold, which the
+       stage at full rate may not reach with a +13 mV offset or slow silicon
+       at 85 C.
+     - pgood fails for part of the slow parts
+     - The check threshold of R11.
+     - Row pgood_in_regulation at every corner at -20 and 85 C; the
+       comparator bench prints both thresholds.
+   * - R13
+     - A faster comparator as the only mend of R7 costs energy on every
+       decision, and idle has room for about 318 fJ a decision.
+     - fails idle_current
+     - The guarded check first. The comparator's energy per decision at tt
+       stays within 318 fJ.
+     - Bench ``comparator`` (``energy_fj`` at tt); row idle_current.
+   * - R14
+     - Extraction turns every finger into a device, so 256 decoupling
+       fingers would make each whole-circuit point about 2.8 times slower.
+     - CI over 30 minutes
+     - The decoupling is drawn in few wide fingers, and the schematic
+       matches it.
+     - ``cpu_s`` of the extracted runs; CI time in the README.
+   * - R15
+     - A tap ring strapped to its sources but not to vss passes LVS, because
+       every p-tap joins the one substrate node.
+     - silent open, weak or dead stage
+     - Each tap ring has its own metal strap. ``make layout`` extracts a
+       check copy with the substrate cut under the rings and runs LVS on it.
+     - ``make layout``
+   * - R16
+     - Wake at ss_cold, 400 uA and 1.7 V with a threshold offset of up to
+       +13 mV. Ripple lifts the sampled vout only about 5 mV over a mean of
+       515 mV, so every decision reads below and pgood never rises although
+       the rail is in regulation. No row looked at pgood.
+     - pgood fails in regulation
+     - As R11.
+     - As R7.
+   * - R17
+     - Efficiency at 300 uA. Input charge arrives in packets of about 11 pC,
+       one per toggle into phase 1, so a window of whole processor cycles can
+       miss most of one packet. At a true 58% that reads 60.2% and passes.
+     - measurement error near a limit
+     - As R9.
+     - As R9.

@@ -6,6 +6,7 @@ from scipy.integrate import trapezoid
 from railsc.waves import WaveError
 
 WAKE_THRESHOLD = 0.475
+MIN_WINDOW_POINTS = 10
 
 
 def _check(time, *signals):
@@ -87,16 +88,92 @@ def toggle_mean(time, vout, phase1, start, level):
     return average(time, vout, first, last)
 
 
-def efficiency(time, vin, iin, vout, iout, start, stop):
-    """Output power over input power in percent; currents positive into the load."""
+def regulation_mean(time, vout, phase1, start, level):
+    """Mean output after start, and whether it spans whole toggle cycles.
+
+    With two like edges of phase 1 after start the mean is toggle_mean's.
+    Otherwise the stage toggled once or never, which is a valid record of a
+    circuit out of regulation, and the mean runs from start to the end.
+    """
+    time, vout, phase1 = _check(time, vout, phase1)
+    if not time[0] <= start < time[-1]:
+        raise WaveError(f"the record ends at {time[-1]:.4g} s, before the settling time of {start:.4g} s")
+    points = np.count_nonzero(time > start)
+    if points < MIN_WINDOW_POINTS:
+        raise WaveError(f"only {points} points after {start:.4g} s, fewer than the {MIN_WINDOW_POINTS} a mean needs")
+    counts = [np.count_nonzero(crossings(time, phase1, level, rising) >= start) for rising in (True, False)]
+    if max(counts) >= 2:
+        return toggle_mean(time, vout, phase1, start, level), True
+    return average(time, vout, start, time[-1]), False
+
+
+def efficiency_window(time, vout, edges, start, span):
+    """Window between toggles into phase 1 that is at least span long.
+
+    The window opens at the first edge after start. Of the edges at least span
+    later, it closes at the one where vout is nearest its value at the opening.
+    """
+    time, vout = _check(time, vout)
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges >= start]
+    if edges.size == 0:
+        raise WaveError(f"no toggle into phase 1 after {start:.4g} s")
+    first = edges[0]
+    ends = edges[edges - first >= span]
+    if ends.size == 0:
+        reach = max(edges[-1], time[-1]) - first
+        raise WaveError(
+            f"the record reaches {1e6 * reach:.3g} us past the first toggle at {1e6 * first:.4g} us, "
+            f"and the efficiency window needs a toggle into phase 1 at least {1e6 * span:.3g} us after it"
+        )
+    levels = np.interp(ends, time, vout)
+    nearest = np.argmin(np.abs(levels - np.interp(first, time, vout)))
+    return first, ends[nearest]
+
+
+def stored_energy_change(time, vin, vout, start, stop, to_vss=0.0, to_vin=0.0):
+    """Change of the energy stored at vout from start to stop, in joules.
+
+        dE = to_vss / 2 * (vout(stop)^2 - vout(start)^2)
+           + to_vin / 2 * ((vin - vout)(stop)^2 - (vin - vout)(start)^2)
+
+    to_vss and to_vin are the capacitances from vout to vss and to vin.
+    """
+    time, vin, vout = _check(time, vin, vout)
+    if to_vss < 0 or to_vin < 0:
+        raise WaveError(f"output capacitances of {to_vss:.4g} F and {to_vin:.4g} F must not be negative")
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveError(f"window {start:.4g} s to {stop:.4g} s lies outside the record")
+    begin, end = np.interp([start, stop], time, vout)
+    supply_begin, supply_end = np.interp([start, stop], time, vin)
+    to_ground = 0.5 * to_vss * (end**2 - begin**2)
+    to_supply = 0.5 * to_vin * ((supply_end - end) ** 2 - (supply_begin - begin) ** 2)
+    return to_ground + to_supply
+
+
+def efficiency(time, vin, iin, vout, iout, start, stop, to_vss=0.0, to_vin=0.0):
+    """Efficiency in percent over a window, currents positive into the load.
+
+        efficiency = 100 * E_out / (E_in - dE)
+        E_in  = integral of vin * iin from start to stop
+        E_out = integral of vout * iout from start to stop
+
+    dE is stored_energy_change's: energy that the input left on the output
+    capacitance, or that the load drew from it when negative. It is no loss of
+    the converter, so it comes off the input energy.
+    """
     time, vin, iin, vout, iout = _check(time, vin, iin, vout, iout)
-    power_in = average(time, vin * iin, start, stop)
-    power_out = average(time, vout * iout, start, stop)
-    if power_in <= 0:
-        raise WaveError(f"input power of {power_in:.4g} W is not positive; check the current's sign")
-    if power_out < 0:
-        raise WaveError(f"output power of {power_out:.4g} W is negative; check the current's sign")
-    return 100.0 * power_out / power_in
+    span = stop - start
+    energy_in = span * average(time, vin * iin, start, stop)
+    energy_out = span * average(time, vout * iout, start, stop)
+    if energy_in <= 0:
+        raise WaveError(f"input power of {energy_in / span:.4g} W is not positive; check the current's sign")
+    if energy_out < 0:
+        raise WaveError(f"output power of {energy_out / span:.4g} W is negative; check the current's sign")
+    supplied = energy_in - stored_energy_change(time, vin, vout, start, stop, to_vss, to_vin)
+    if supplied <= 0:
+        raise WaveError(f"input energy less the stored change is {supplied:.4g} J, not positive")
+    return 100.0 * energy_out / supplied
 
 
 def wake_time(time, vout, enable_time, threshold=WAKE_THRESHOLD):
@@ -129,3 +206,52 @@ def step_time(time, current, low, high):
     if edges.size != 1:
         raise WaveError(f"expected one load step, found {edges.size}")
     return float(edges[0])
+
+
+def first_rise(time, signal, level, after):
+    """Time of the first rise of signal through level at or after a time, or None."""
+    rises = crossings(time, signal, level)
+    rises = rises[rises >= after]
+    return float(rises[0]) if rises.size else None
+
+
+def least_after(time, signal, start):
+    """Least value of signal from start to the end of the record."""
+    time, signal = _check(time, signal)
+    if not time[0] <= start < time[-1]:
+        raise WaveError(f"{start:.4g} s lies outside the record")
+    later = time > start
+    return float(min(np.interp(start, time, signal), np.min(signal[later])))
+
+
+def idle_current(time, iin, vout, phase1, start, level, clock_period):
+    """Mean input current after start, and the number of whole toggle cycles it spans.
+
+    With two toggles into phase 1 after start the mean runs between the first
+    and the last. With no edge of phase 1 at all it runs over whole clock
+    periods from start, which is valid only while vout is not falling towards
+    the next toggle.
+    """
+    time, iin, vout, phase1 = _check(time, iin, vout, phase1)
+    if not time[0] <= start < time[-1]:
+        raise WaveError(f"the record ends at {time[-1]:.4g} s, before the window's start at {start:.4g} s")
+    rises = crossings(time, phase1, level)
+    rises = rises[rises >= start]
+    if rises.size >= 2:
+        return average(time, iin, rises[0], rises[-1]), rises.size - 1
+
+    falls = crossings(time, phase1, level, rising=False)
+    if rises.size or np.any(falls >= start):
+        raise WaveError(f"phase 1 toggles after {start:.4g} s but closes no whole toggle cycle")
+    periods = np.floor((time[-1] - start) / clock_period * (1 + 1e-9))
+    if periods < 1:
+        raise WaveError(f"the window from {start:.4g} s holds no whole clock period")
+    stop = start + periods * clock_period
+
+    # Compare vout over the first and last fifth of the window
+    fifth = (stop - start) / 5
+    fall = average(time, vout, start, start + fifth) - average(time, vout, stop - fifth, stop)
+    if fall > 0:
+        raise WaveError(f"no toggle after {start:.4g} s while vout falls by {1e6 * fall:.3g} uV, "
+                        "so the next toggle lies beyond the record")
+    return average(time, iin, start, stop), 0

@@ -4,7 +4,7 @@
 // input vector and one output vector, highest bit first on the instance line.
 module railsc_seq_cosim (
     input  logic [2:0] inputs,
-    output logic [3:0] outputs
+    output logic [4:0] outputs
 );
 
     railsc_seq sequencer (
@@ -14,7 +14,8 @@ module railsc_seq_cosim (
         .run       (outputs[0]),
         .ss_release(outputs[1]),
         .ss_bypass (outputs[2]),
-        .pgood     (outputs[3])
+        .check     (outputs[3]),
+        .pgood     (outputs[4])
     );
 
 endmodule

@@ -14,7 +14,7 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 
 # Tools that come with the machine and cannot be installed from a registry
-for tool in ngspice verilator yosys signoff; do
+for tool in ngspice verilator yosys magic netgen klayout signoff; do
     if ! command -v "$tool" >/dev/null 2>&1; then
         echo "setup: $tool is not on PATH; it comes with the machine's EDA image" >&2
         exit 1

@@ -3,17 +3,18 @@
 .subckt railsc vin vss vout vref clk en pgood
 
 * sequencer, as d_cosim or as kit gates, chosen by the deck
-Xseq clk en above run_q ss_release_q ss_bypass_q pgood_q vin vss railsc_seq
+Xseq clk en above run_q ss_release_q ss_bypass_q check_q pgood_q vin vss railsc_seq
 
 * sequencer output buffers
 Xbuf_run run_q vss vss vin vin run sky130_fd_sc_hd__buf_2
 Xbuf_release ss_release_q vss vss vin vin ss_release sky130_fd_sc_hd__buf_2
 Xbuf_bypass ss_bypass_q vss vss vin vin ss_bypass sky130_fd_sc_hd__buf_2
+Xbuf_check check_q vss vss vin vin check sky130_fd_sc_hd__buf_2
 Xbuf_pgood pgood_q vss vss vin vin pgood sky130_fd_sc_hd__buf_2
 
 * analog blocks
 Xsoftstart vref ref ss_release ss_bypass vin vss railsc_softstart
-Xcomparator clk run vout ref req above vin vss railsc_comparator
+Xcomparator clk run check vout ref req above vin vss railsc_comparator
 Xclkgen req run p1 p2 vin vss railsc_clkgen
 Xstage p1 p2 vout vin vss railsc_stage
 
@@ -24,6 +25,7 @@ Cw_above above vss 10f $ estimated, 100 um to the sequencer
 Cw_run run vss 20f $ estimated, 200 um to comparator and clock generator
 Cw_release ss_release vss 10f $ estimated, 100 um
 Cw_bypass ss_bypass vss 10f $ estimated, 100 um
+Cw_check check vss 10f $ estimated, 100 um to the comparator
 Cw_p1 p1 vss 40f $ estimated, 400 um along the stage's four phase-1 driver chains
 Cw_p2 p2 vss 30f $ estimated, 300 um along the stage's three phase-2 driver chains
 Cw_clk clk vss 20f $ estimated, 200 um from the pad to sequencer and comparator

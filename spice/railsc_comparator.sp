@@ -1,5 +1,5 @@
 * Railsc clocked comparator
-.subckt railsc_comparator clk run inp inn req above vin vss
+.subckt railsc_comparator clk run check inp inn req above vin vss
 
 * Gate the clock with run
 XMG1 reset clk gate1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, sized for the tail gate load
@@ -20,6 +20,15 @@ XC1 ctail vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 210 fF, holds common 
 XMT1 ctail eval vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ recharges ctail within the low phase at ss_cold
 XMT2 common reset ctail vin sky130_fd_pr__pfet_01v8 w=2.0 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch, wider costs more gate energy than it saves in delay
 
+* Extra tail charge for check decisions
+* The check fingers and their switches share the tail charge in a check decision, so common
+* sits 40 to 70 mV lower and the pair, in weak inversion at ss_cold, gives a fraction of its
+* current. A second capacitor joins ctail only while check is high and is held at vin otherwise,
+* so regulation decisions draw nothing from it.
+XC2 ctailcheck vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ about 410 fF, a check decision at ss_cold finishes within clk high
+XMT3 ctail checkb ctailcheck vin sky130_fd_pr__pfet_01v8 w=1.0 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes the tail current with little drop
+XMT4 ctailcheck check vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, three clock periods to recharge
+
 * Input pair
 * The inp side carries 5 x 3.2 + 1.1 um against 4 x 3.2 um on the inn side (ratio 1.34), so it
 * needs about 15 mV more gate voltage for the same current. Because the pair runs in weak to
@@ -37,6 +46,38 @@ XMB3 xn inn common common sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 
 XMB4 xn inn common common sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ W x L of 7.68 um2, 3.0 mV pair sigma
 XMD1 xn common common common sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ dummy, matches the drain of A5
 XMD2 xn common common common sky130_fd_pr__pfet_01v8 w=1.1 l=0.6 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ dummy, matches the drain of A6
+
+* Check fingers
+* While check is high the C fingers join the inn side (35.2 um against 17.1 um), so the
+* trip point falls 30 to 37 mV. While check is low both switches are open and the fingers
+* are parked at vin, so they load neither xn nor common. Note that the park kicks inn low
+* by about 13 mV at tt (8 at ss_cold, 20 at ff_hot) when a check decision starts, because
+* the fingers' channel falls from vin to common through their gate capacitance.
+XMC1 xcheck inn xsource xsource sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ well at its own source to avoid body effect
+XMC2 xcheck inn xsource xsource sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as C1
+XMC3 xcheck inn xsource xsource sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as C1
+XMC4 xcheck inn xsource xsource sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as C1
+XMC5 xcheck inn xsource xsource sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as C1
+XMC6 xcheck inn xsource xsource sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as C1
+XMC7 xcheck inn xsource xsource sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ seven fingers set the check trip point
+XMS1 xn checkb xcheck xcheck sky130_fd_pr__pfet_01v8 w=2.0 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain switch, its gate only overdrives xn by one threshold
+XMS3 common checkb xsource xsource sky130_fd_pr__pfet_01v8 w=6.0 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ source switch, must follow the step of common at the clock edge
+XMS4 xsource check vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, parks the fingers at vin
+
+* Dummy switch and drains on xp, parked as the check fingers
+XMS2 xp checkb xdummy xdummy sky130_fd_pr__pfet_01v8 w=2.0 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches S1 on xp
+XMS5 xdummy check vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches S4
+XMF1 xdummy vin vin vin sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ dummy, matches the drain of C1
+XMF2 xdummy vin vin vin sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ dummy, matches the drain of C2
+XMF3 xdummy vin vin vin sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ dummy, matches the drain of C3
+XMF4 xdummy vin vin vin sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ dummy, matches the drain of C4
+XMF5 xdummy vin vin vin sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ dummy, matches the drain of C5
+XMF6 xdummy vin vin vin sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ dummy, matches the drain of C6
+XMF7 xdummy vin vin vin sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ dummy, matches the drain of C7
+
+* Invert check for the switches
+XMK1 checkb check vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, check is steady through the clock-low phase
+XMK2 checkb check vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * Latch
 * The latch PMOS wells sit on their sources, which removes the body effect on a device whose
@@ -60,8 +101,19 @@ XMQ1 belowb dp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 
 XMQ2 belowb dp vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on dp
 XMQ3 aboveb dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches the load of dp
 XMQ4 aboveb dn vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches the load of dp
-XMQ5 req belowb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMQ5 req belowb reqn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the falling edge of req is not timed
+XMQ7 reqn forceb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMQ6 req belowb vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the 10 fF clock generator input
+XMQ8 req forceb vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as Q6
+
+* Request a packet in every check cycle
+* A check decision above the check threshold requests nothing, and at full load the rail
+* then misses a packet that it needs. req is therefore also raised while check and eval
+* are high, so a check cycle always toggles the stage, from the rising clock edge.
+XMP1 forceb check force1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on eval
+XMP2 force1 eval vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMP3 forceb check vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMP4 forceb eval vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * Hold the last decision, clear it while run is low
 XMH1 above aboveb hold1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -85,4 +137,7 @@ CWreset reset vss 2f
 CWeval eval vss 1f
 CWlatchreset latchreset vss 1f
 CWctail ctail vss 1f
+CWctailcheck ctailcheck vss 1f
+CWxcheck xcheck vss 1f
+CWxdummy xdummy vss 1f
 .ends railsc_comparator

@@ -209,15 +209,16 @@ XC2_54 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC2_55 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Output decoupling, PMOS gates from vout to vin
-* 8 x 6400 um2 of inverted channel, about 450 pF
-XMD1 vin vout vin vin sky130_fd_pr__pfet_01v8 w=640 l=10 nf=32 ad=92.8 as=98.6 pd=649.3 ps=689.9
-XMD2 vin vout vin vin sky130_fd_pr__pfet_01v8 w=640 l=10 nf=32 ad=92.8 as=98.6 pd=649.3 ps=689.9
-XMD3 vin vout vin vin sky130_fd_pr__pfet_01v8 w=640 l=10 nf=32 ad=92.8 as=98.6 pd=649.3 ps=689.9
-XMD4 vin vout vin vin sky130_fd_pr__pfet_01v8 w=640 l=10 nf=32 ad=92.8 as=98.6 pd=649.3 ps=689.9
-XMD5 vin vout vin vin sky130_fd_pr__pfet_01v8 w=640 l=10 nf=32 ad=92.8 as=98.6 pd=649.3 ps=689.9
-XMD6 vin vout vin vin sky130_fd_pr__pfet_01v8 w=640 l=10 nf=32 ad=92.8 as=98.6 pd=649.3 ps=689.9
-XMD7 vin vout vin vin sky130_fd_pr__pfet_01v8 w=640 l=10 nf=32 ad=92.8 as=98.6 pd=649.3 ps=689.9
-XMD8 vin vout vin vin sky130_fd_pr__pfet_01v8 w=640 l=10 nf=32 ad=92.8 as=98.6 pd=649.3 ps=689.9
+* 8 x 6400 um2 of inverted channel, about 450 pF. Two fingers of 320 um each,
+* as drawn, because the extracted netlist carries one device per finger.
+XMD1 vin vout vin vin sky130_fd_pr__pfet_01v8 w=640 l=10 nf=2 ad=92.8 as=185.6 pd=640.6 ps=1281.2
+XMD2 vin vout vin vin sky130_fd_pr__pfet_01v8 w=640 l=10 nf=2 ad=92.8 as=185.6 pd=640.6 ps=1281.2
+XMD3 vin vout vin vin sky130_fd_pr__pfet_01v8 w=640 l=10 nf=2 ad=92.8 as=185.6 pd=640.6 ps=1281.2
+XMD4 vin vout vin vin sky130_fd_pr__pfet_01v8 w=640 l=10 nf=2 ad=92.8 as=185.6 pd=640.6 ps=1281.2
+XMD5 vin vout vin vin sky130_fd_pr__pfet_01v8 w=640 l=10 nf=2 ad=92.8 as=185.6 pd=640.6 ps=1281.2
+XMD6 vin vout vin vin sky130_fd_pr__pfet_01v8 w=640 l=10 nf=2 ad=92.8 as=185.6 pd=640.6 ps=1281.2
+XMD7 vin vout vin vin sky130_fd_pr__pfet_01v8 w=640 l=10 nf=2 ad=92.8 as=185.6 pd=640.6 ps=1281.2
+XMD8 vin vout vin vin sky130_fd_pr__pfet_01v8 w=640 l=10 nf=2 ad=92.8 as=185.6 pd=640.6 ps=1281.2
 
 * Output decoupling, MIM layer above the PMOS gates
 * 72 units of 30 um x 30 um, about 130 pF, so that the total clears 500 pF at every corner
@@ -293,25 +294,5 @@ XCD69 vout vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCD70 vout vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCD71 vout vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCD72 vout vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* Bottom-plate parasitics. The MIM model has none, so the met3 plate to substrate
-* is added here as 12.4 aF/um2 over 55 x 900 um2.
-CP1 b1 vss 614f
-CP2 b2 vss 614f
-
-* estimated wire loads
-CWt1 t1 vss 50f
-CWt2 t2 vss 50f
-CWb1 b1 vss 40f
-CWb2 b2 vss 40f
-CWp1 p1 vss 15f
-CWp2 p2 vss 15f
-CWg1 g1 vss 5f
-CWg2 g2 vss 10f
-CWg3 g3 vss 5f
-CWg4 g4 vss 5f
-CWg5 g5 vss 5f
-CWg6 g6 vss 5f
-CWg7 g7 vss 5f
 
 .ends railsc_stage

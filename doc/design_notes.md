@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met during design, with its cause and fix, or an attempt at a budget that is still missed. Figures come from `signoff sim signoff/railsc.toml BENCH --corner CORNER` on the schematics with estimated wire loads, as named in each entry.
+Each entry is a failure met during design, with its cause and fix, or an attempt at a budget that is still missed. Figures come from `signoff sim signoff/railsc.toml BENCH --corner CORNER`, on the schematics with estimated wire loads up to the drawn stage and on the extracted stage after it, as named in each entry.
 
 ## Power stage
 
@@ -59,3 +59,78 @@ These three budgets are not met with every device at L = 0.6 um, because the pai
 - The first wake run held vout near 455 mV at 200 uA with 0.7 mA drawn from vin. The processor load drew 1.42 mA, because an ngspice pulse with a zero pulse width keeps the peak until the stop time. The spike now has a 1 ps top.
 - Verilator's d_cosim shim takes the vectors on the instance line with the highest bit first, so the first sequencer run never left reset. The instance in bench/seq_cosim.inc lists the bits from the highest down.
 - A comment beginning with "Verilator" was read by Verilator as a pragma and stopped the build. The comment was reworded.
+
+## Drawn stage
+
+The stage is drawn by layout/railsc_stage.tcl from the kit's generators: C1 and C2 as 5 x 11 arrays of 30 x 30 um units, the decoupling MIM as a 6 x 12 array over eight PMOS of two 320 um fingers, and one strip of switches (S5 S4 S1, S2, S3 S7 S6) along the arrays' lower edge, each beside its driver chain and in its own tap ring. `signoff run signoff/railsc_stage.toml` gives an area of 260,694 um2 (569.2 x 458.0 um), 346 extracted devices and 115 parasitic capacitors.
+
+| Step | Failure | Cause | Fix |
+|---|---|---|---|
+| script | the first `getcell` placed nothing | after `load` of the top cell the box still belonged to the device cell | every placement sets the box before `getcell` |
+| script | devices drawn at the origin | the kit's draw procedures reset the box | each device is drawn in its own cell and placed as an instance |
+| script | straps 5 nm off the contacts | the generator rounds the finger pitch (0.48 um, not 0.475), and some finger widths were off the 10 nm grid | the pitch is computed as the generator rounds it, and five finger widths are rounded to 10 nm, within 0.2% of the schematic in total |
+| LVS | vin and vss shorted | a via stack on the decoupling ring reached met3, which is the vss bottom plate of the MIM array above | the ring reaches vin on met2 only |
+| LVS | first driver gates off p1 and p2 | the rails were too narrow for a via3, and Magic refused the vias | wider rails and drops, and `make layout` now fails when Magic reports problems |
+| DRC | met3.3d and m3.3cd, wide met3 too close | two plates of each switch ended 0.32 um apart | the plates end 0.44 um apart |
+| DRC | LU.3, p-diffusion 15 um from an n-tap | the decoupling was first drawn as one device of 16 fingers with taps on its ring only | eight devices of two fingers, each in its own ring, as the schematic's eight instances |
+| DRC | nwell.2a | n-wells of neighbouring decoupling devices 1.24 um apart | one n-well over all eight |
+| fault | the C1 fault copy still matched | erasing the top-plate via over a 30 x 30 um box left a sliver, because the unit is centred on its contact | the fault erases over 32 x 32 um |
+
+The check copy of `make layout-check` paints the substrate cut under every n-device ring outside the deep n-well. With the S5 ring's strap removed it reported a mismatch, while the ordinary extraction of the same copy matched.
+
+On the extracted stage at 1.7 V and 400 uA (`signoff run signoff/railsc_stage.toml`), vout_t20_mv is 522.6, 517.1 and 521.6 mV at tt, ss_cold and ff_hot, and Cb1 and Cb2 are 0.80, 0.72 and 0.90% of C1. The gate energy rose from 1.60 pJ on the schematic without wire loads to 2.10, 2.03 and 2.21 pJ, over the 2 pJ budget at every corner, because the drawn gate straps and driver wiring add capacitance on g1 to g7. The straps from each array column to its bus have equal length, but the path along the bus to the switch still differs between columns. A stage bench run takes about 20 s of CPU on the extracted netlist against 10 s on the schematic, because the switch fingers are extracted as separate devices (164 MOS against 54 instances).
+
+## Comparator check threshold
+
+pgood comes from check decisions at a threshold about 30 mV under the regulation threshold. With check high, seven extra 3.2 um fingers on the inn side join the pair through a drain switch and a source switch, and an xp dummy switch with seven dummy drains keeps the integration nodes matched. With check low, the fingers are parked at vin and load neither xn nor common, so the regulation figures do not move.
+
+| Attempt | Change | Regulation tt (mV) | Check tt / ss_cold / ff_hot (mV) | Result |
+|---|---|---|---|---|
+| 1 | three fingers on common, drain switch only | 16.96 | 6.1 at tt | the fingers follow common every cycle and kick inn |
+| 2 | source and drain switches, fingers parked at vin, four then five fingers | 15.80 | -13.7 / +19.0 / -5.0 | ss_cold check decisions do not finish while clk is high |
+| 3 | a 14 x 14 um tail capacitor that joins ctail only during a check, seven fingers | 15.81 | -20.9 / -20.2 / -9.4 | kept |
+
+At ss_cold the check fingers and dummies share the fixed tail charge, so common started 70 mV lower and the pair, which is near its threshold there, integrated twice the capacitance with less current. The check-only tail capacitor restores the charge and costs nothing in regulation decisions, since it is held at vin while check is low. Gating the fingers' gates instead of their source and drain kicked the gate by 90 mV through the switch, and a floating finger island drifted and forward-biased the xp dummy.
+
+When a check starts, the parked fingers' channel falls from vin to common and pulls inn down through the gate capacitance, by 12.9 mV at tt, 8.0 at ss_cold and 19.6 mV at ff_hot in the comparator bench with its 100 kohm and 3 pF reference. The next regulation decision sees inn about 0.9 mV high. In the whole circuit the check comes after ss_bypass, when the reference is driven through the bypass switch and the kick decays faster.
+
+## pgood
+
+| Attempt | Rule | Least vout after pgood, 400 uA, 1.7 V (mV) | Result |
+|---|---|---|---|
+| 1 | first check on the eighth decision after ss_bypass | 467.1 (ss, -20 C), 470.6 (tt, -20 C) | pgood at 1.49 us, while the rail was still following the bypass step |
+| 2 | first check on the sixteenth decision | 474.5 (ss, 85 C) | the check decision read above and requested no packet at full load, so the rail missed one |
+| 3 | as 2, and every check cycle requests a packet from the rising clock edge | 482.1 to 491.5 over the three corners at -20 and 85 C | kept |
+
+Each run is `signoff sim signoff/railsc.toml wake --corner CORNER --samples 0` on the extracted stage. pgood rises 1.65 us after en at every corner and temperature of the rows. The forced packet costs one extra toggle at light load, once, because pgood rises at the first check that reads above. The comparator's regulation threshold moved from 15.8 to 16.8 mV at tt with the extra gate load on eval, and its energy per decision from 266 to 277 fJ, within the 318 fJ that idle_current allows.
+
+## Run time
+
+ngspice caps its internal step at the print step of `.tran`, so each deck's step was chosen by comparing its figures at tt with a 50 ps run, keeping the coarsest step within 1 mV and 0.2 points. Each figure is from `signoff sim signoff/railsc.toml BENCH --corner tt --samples 0` with the deck's `.tran` step changed.
+
+| Deck | Figure | 50 ps | 200 ps | 500 ps | 1 ns | CPU (s), 50 ps / 500 ps |
+|---|---|---|---|---|---|---|
+| regulation, 200 uA | vout_mean_mv, schematic | 520.83 | | 520.84 | 520.84 | 117 / 53 |
+| regulation, 200 uA | vout_mean_mv, extracted | 521.45 | | 520.63 | | 181 / 85 |
+| regulation, 10 uA, 1.9 V | vout_mean_mv, schematic | 533.75 | | 533.50 | 533.47 | 395 / 158 |
+| regulation, 10 uA, 1.9 V | vout_mean_mv, extracted | 534.25 | | 534.08 | | 644 / 265 |
+| efficiency, 4.7 us | efficiency_pct, schematic without wire loads | 73.648 | 73.639 | 73.635 | | 145 / 68 |
+| efficiency, 4.7 us | efficiency_pct, extracted | 69.400 | 69.351 | 69.384 | | 216 / 111 |
+| wake | wake_us, schematic | 1.0076 | | 1.0075 | 1.0076 | 84 / 40 |
+| wake | wake_us, extracted | 1.0478 | | 1.0477 | | 139 / 63 |
+| loadstep | undershoot_mv, schematic | 31.17 | 31.69 | 32.65 | 32.92 | 141 / 54 |
+| loadstep | settled_mean_mv, schematic | 516.28 | 516.75 | 515.98 | 515.97 | |
+| loadstep | undershoot_mv, extracted | 19.87 | 19.83 | 19.91 | | 203 / 84 |
+| loadstep | settled_mean_mv, extracted | 517.13 | 516.43 | 516.46 | | |
+| idle | iin_ua, schematic | 5.770 | | 5.721 | 5.717 | 401 / 80 |
+| idle | iin_ua, extracted | 5.686 | | 5.647 | | 451 / 95 |
+| shutdown, ff_hot | iin_ua, schematic | 0.01536 | | 0.01490 | | 75 / 18 |
+
+Every deck now uses 500 ps except the load step, which uses 200 ps (68 s of CPU at tt on the schematic), because at 500 ps its undershoot moved by 1.5 mV on the schematic. That difference comes from a toggle 20 ns later before the step, which changes the charge on the output when the step arrives, so the load step is the deck most sensitive to the step cap. On the first efficiency deck, which stopped at 4 us, the 500 ps run read 0.32 points under the 50 ps run, because no end of the window lay within 2 mV of its starting vout. The deck now stops at 4.7 us, which holds a whole repeat of the toggle pattern to choose the end from. The peak input current at wake moved from 2.70 to 2.83 mA between the extracted 50 and 500 ps runs, which the 5 mA stretch row allows.
+
+## Measurements
+
+- The efficiency correction first took all 730 pF at vout as capacitance to vss, and moved the figure the wrong way on real records. The 450 pF of PMOS decoupling has its gate on vout and its channel on vin, so its energy falls as vout rises. The correction now takes 280 pF to vss and 450 pF to vin. It stays small because the window ends where vout is nearest its starting value, and on the extracted record at tt the 2.000 us window ends 0.003 mV from its start.
+- The efficiency figure still depends on the window's length by up to 1 point when the window is not a whole repeat of the toggle pattern, because the packets within a repeat differ in size. The nearest-vout end picks a whole repeat on every record read so far.
+- With no load at tt the stage makes its last toggle during the wake and none after it. vout rests about 20 mV over the regulation threshold and creeps up at about 5 uV/us from leakage, so no whole toggle cycle exists. The idle figure is then the mean over whole clock periods from 2.2 to 2.6 us, and the measurement refuses a record in which vout falls across the window.
+- An idle run to 10 us did not finish in the bench's 20 minutes, because the sequencer on kit transistors costs about 2 CPU minutes per simulated microsecond at 50 ps.
