@@ -26,8 +26,8 @@ Cw_run run vss 20f $ estimated, 200 um to comparator and clock generator
 Cw_release ss_release vss 10f $ estimated, 100 um
 Cw_bypass ss_bypass vss 10f $ estimated, 100 um
 Cw_check check vss 10f $ estimated, 100 um to the comparator
-Cw_p1 p1 vss 40f $ estimated, 400 um along the stage's four phase-1 driver chains
-Cw_p2 p2 vss 30f $ estimated, 300 um along the stage's three phase-2 driver chains
+Cw_p1 p1 vss 10f $ estimated, 100 um from the clock generator to the stage's port
+Cw_p2 p2 vss 10f $ estimated, 100 um from the clock generator to the stage's port
 Cw_clk clk vss 20f $ estimated, 200 um from the pad to sequencer and comparator
 Cw_vout_sense vout vss 20f $ estimated, sense line from the stage output to the comparator
 

@@ -60,35 +60,35 @@ XMG2BP gate2_b select1 gate2_a vin sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.18
 XMG2CP on2 late1 gate2_b vin sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.1827 pd=3.1 ps=1.55 ; three in series, tripled
 
 * Buffer the phases toward the driver chains
-XMB1AN drive1 on1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; fanout about 3 from the gate
-XMB1AP drive1 on1 vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twice the NMOS for even edges
-XMB1BN p1 drive1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; about 40 fF of chain inputs and wire
-XMB1BP p1 drive1 vin vin sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; twice the NMOS for even edges
-XMB2AN drive2 on2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; fanout about 3 from the gate
-XMB2AP drive2 on2 vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twice the NMOS for even edges
-XMB2BN p2 drive2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; about 40 fF of chain inputs and wire
-XMB2BP p2 drive2 vin vin sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; twice the NMOS for even edges
+XMB1AN drive1 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fanout about 3 from the gate, 3 into the last stage
+XMB1AP drive1 on1 vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the NMOS for even edges
+XMB1BN p1 drive1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; about 130 fF of chain inputs and the stage's extracted phase rail
+XMB1BP p1 drive1 vin vin sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; twice the NMOS for even edges
+XMB2AN drive2 on2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fanout about 3 from the gate, 3 into the last stage
+XMB2AP drive2 on2 vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the NMOS for even edges
+XMB2BN p2 drive2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; about 130 fF of chain inputs and the stage's extracted phase rail
+XMB2BP p2 drive2 vin vin sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; twice the NMOS for even edges
 
 * Delay p1 back into the phase 2 gate
 * The dead time is this delay plus the gate and buffer, since the loop closes at p1.
-XMF1AN delay1_a p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
-XMF1AP delay1_a p1 vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.45 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
-XMF1BN delay1_b delay1_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
-XMF1BP delay1_b delay1_a vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.45 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
-XMF1CN delay1_c delay1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
-XMF1CP delay1_c delay1_b vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.45 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
-XMF1DN late1 delay1_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
-XMF1DP late1 delay1_c vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.45 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
+XMF1AN delay1_a p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
+XMF1AP delay1_a p1 vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
+XMF1BN delay1_b delay1_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
+XMF1BP delay1_b delay1_a vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
+XMF1CN delay1_c delay1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
+XMF1CP delay1_c delay1_b vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
+XMF1DN late1 delay1_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
+XMF1DP late1 delay1_c vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
 
 * Delay p2 back into the phase 1 gate
-XMF2AN delay2_a p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
-XMF2AP delay2_a p2 vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.45 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
-XMF2BN delay2_b delay2_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
-XMF2BP delay2_b delay2_a vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.45 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
-XMF2CN delay2_c delay2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
-XMF2CP delay2_c delay2_b vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.45 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
-XMF2DN late2 delay2_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
-XMF2DP late2 delay2_c vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.45 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
+XMF2AN delay2_a p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
+XMF2AP delay2_a p2 vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
+XMF2BN delay2_b delay2_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
+XMF2BP delay2_b delay2_a vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
+XMF2CN delay2_c delay2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
+XMF2CP delay2_c delay2_b vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
+XMF2DN late2 delay2_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
+XMF2DP late2 delay2_c vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
 
 * Add estimated wire loads
 CW1 run_b vss 3f

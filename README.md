@@ -1,8 +1,8 @@
 # Railsc
 
-Railsc is a hard macro for SKY130: a fully integrated 3:1 Dickson switched-capacitor step-down converter that brings a 0.50 V rail into regulation within 2 us of enable, from a 1.7 to 1.9 V supply, for an always-on accelerator tile. Its control is hysteretic. A clocked comparator compares vout with a soft-started copy of the reference on every rising edge of the 50 MHz clock, and when vout is below the threshold its request toggles the power stage into its other phase, so the switching frequency follows the load.
+Railsc is a hard macro for SKY130: a fully integrated 3:1 Dickson switched-capacitor step-down converter that brings a 0.50 V rail into regulation within 2 us of enable, from a 1.7 to 1.9 V supply, for an always-on accelerator tile. Its control is hysteretic. A clocked comparator compares vout with a soft-started copy of the reference on every rising edge of the 50 MHz clock, and when vout is below the threshold its request toggles the power stage into its other phase, so the switching frequency follows the load. pgood rises when a check decision, taken at a threshold about 30 mV lower, finds the rail above it.
 
-Every analog block is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po. The sequencer is synthesisable SystemVerilog. It runs inside the whole-circuit transients through d_cosim and Verilator, and the shutdown and idle benches simulate its Yosys netlist on the kit's transistor-level cells.
+Every analog block is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po, and the power stage is drawn by a Magic Tcl script from the kit's device generators. The sequencer is synthesisable SystemVerilog. It runs inside the whole-circuit transients through d_cosim and Verilator, and the shutdown and idle benches simulate its Yosys netlist on the kit's transistor-level cells.
 
 ## Block diagram
 
@@ -12,9 +12,9 @@ Every analog block is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, cap_
           +-------v--------+   ref   +-------------------+   req   +-------------+ p1, p2 +-v----------------+
           |railsc_softstart|-------->| railsc_comparator |-------->|railsc_clkgen|------->| railsc_stage     |--+--> vout
           +---^--------^---+         | StrongARM, latch  |<--+     | toggle,     |        | S1..S7, drivers, |  |
-   ss_release |        | ss_bypass   +---^--------+------+   |     | non-overlap |        | C1, C2, decap    |  |
-              |        |             run |  above |   vout   |     +------^------+        +------------------+  |
-          +---+--------+-----------------+--------v----+      +-----------|--------------------------------------+
+   ss_release |        | ss_bypass   +-^-^--------+------+   |     | non-overlap |        | C1, C2, decap    |  |
+              |        |    check, run | |  above |   vout   |     +------^------+        +------------------+  |
+          +---+--------+---------------+-+--------v----+      +-----------|--------------------------------------+
 en ------>| railsc_seq (SystemVerilog, clock gated by en)|--- run ---------+
 clk ----->|                                              |---> pgood
           +----------------------------------------------+
@@ -22,12 +22,18 @@ clk ----->|                                              |---> pgood
 
 | Block | File | Function |
 |---|---|---|
-| railsc_stage | spice/railsc_stage.sp | S1 to S7 with tapered drivers, C1 and C2 as 55 MIM units each, 582 pF of output decoupling |
+| railsc_stage | spice/railsc_stage.sp, layout/railsc_stage.tcl | S1 to S7 with tapered drivers, C1 and C2 as 55 MIM units each, about 580 pF of output decoupling; drawn in Magic and extracted into every whole-circuit bench |
 | railsc_clkgen | spice/railsc_clkgen.sp | toggle flip-flop on req, two-phase non-overlap, run forces both phases off |
-| railsc_comparator | spice/railsc_comparator.sp | PMOS-input StrongARM, L = 0.6 um, charge-limited tail, delayed latch reset, threshold 15 mV above ref |
+| railsc_comparator | spice/railsc_comparator.sp | PMOS-input StrongARM, L = 0.6 um, charge-limited tail, delayed latch reset, threshold about 15 mV above ref, and about 30 mV lower while check is high |
 | railsc_softstart | spice/railsc_softstart.sp | 100 kohm res_high_po and 3 pF MIM ramp, discharge, series and bypass switches |
-| railsc_seq | rtl/railsc_seq.sv | synchronises en, releases the soft-start, counts the 64-cycle ramp, raises pgood |
+| railsc_seq | rtl/railsc_seq.sv | synchronises en, releases the soft-start, counts the 64-cycle ramp, schedules the pgood checks, raises pgood |
 | railsc | spice/railsc.sp | top level with the sequencer's kit output buffers and the estimated wire loads between blocks |
+
+The stage's layout is 569.2 x 458.0 um (railsc_stage.area_um2 of 260,694 um2 from LVS in `signoff run signoff/railsc_stage.toml`), with C1 and C2 on the left, the decoupling MIM over its PMOS on the right and the switch strip along the lower edge.
+
+![Drawn power stage](doc/railsc_stage_layout.png)
+
+The picture is written by `make layout-png` (scripts/layout_png.py) from build/layout/railsc_stage.gds.
 
 ## Ports
 
@@ -43,36 +49,41 @@ clk ----->|                                              |---> pgood
 
 ## Results
 
-All figures come from `signoff run signoff/railsc.toml` inside `.ci/run` on a clean clone of commit e929266 (2026-12-21, 8 cores), on the schematics with estimated wire loads. No figure comes from an extracted layout yet, because the power stage is not drawn, and the model is not built. "Worst" is the figure nearest its limit over the corners (tt, ss_cold, ff_hot), the `at` points and the 8 mismatch samples that the row names.
+All figures come from `signoff run` inside `.ci/run` on a clean clone of commit @CI_COMMIT@ (2026-12-22, 8 cores). Every whole-circuit bench simulates the power stage extracted from its layout (capacitance only) with the comparator, clock generator and soft-start as schematics with estimated wire loads. signoff labels such a run "on the schematic", because not every block is drawn. The model is not built yet. "Worst" is the figure nearest its limit over the corners (tt, ss_cold, ff_hot), the `at` points and the 8 mismatch samples that the row names.
 
 | Row | Limit | Worst | Range | Source | Status |
 |---|---|---|---|---|---|
-| regulates_tt: mean output, 200 uA, tt | 470 to 560 mV | 520.8 mV | 520.8 | schematic | met |
-| regulates: mean output, 200 uA | 470 to 560 mV | 528.5 mV (ff_hot) | 512.9 to 528.5 | schematic | met |
-| vout_mean: 10 to 400 uA, 1.7 to 1.9 V | 470 to 560 mV | 535.7 mV (ff_hot, 10 uA, 1.9 V) | 502.4 to 535.7 | schematic, not yet extracted | met on the schematic |
-| efficiency_300u: 300 uA, 1.8 V, tt | at least 60% | 72.1% | 72.1 | schematic, not yet extracted | met on the schematic |
-| wake: 200 uA | at most 2 us | 1.25 us (ss_cold) | 0.83 to 1.25 | schematic | met |
-| undershoot: 20 to 400 uA step | at most 110 mV | 31.2 mV (tt) | 21.1 to 31.2 | schematic | met |
-| shutdown_current: ff_hot | at most 3 uA | 0.014 uA | 0.014 | schematic, sequencer on kit cells | met |
-| idle_current: tt, no load | at most 10 uA | 5.77 uA | 5.77 | schematic, sequencer on kit cells | met |
+| regulates_tt: mean output, 200 uA, tt | 470 to 560 mV | 521.5 mV | 521.5 | extracted stage | met |
+| regulates: mean output, 200 uA | 470 to 560 mV | 533.5 mV (ff_hot) | 514.1 to 533.5 | extracted stage | met |
+| vout_mean: 10 to 400 uA, 1.7 to 1.9 V | 470 to 560 mV | 537.3 mV (ff_hot, 10 uA, 1.9 V) | 502.7 to 537.3 | extracted stage | met |
+| efficiency_300u: 300 uA, 1.8 V, tt | at least 60% | 69.3% | 69.3 | extracted stage | met |
+| wake: 200 uA | at most 2 us | 1.29 us (ss_cold) | 0.89 to 1.29 | extracted stage | met |
+| undershoot: 20 to 400 uA step | at most 110 mV | 32.5 mV (ss_cold) | 23.7 to 32.5 | extracted stage | met |
+| shutdown_current: ff_hot | at most 3 uA | 0.015 uA | 0.015 | extracted stage, sequencer on kit cells | met |
+| idle_current: tt, no load | at most 10 uA | 5.86 uA | 5.86 | extracted stage, sequencer on kit cells | met |
 | model_efficiency: 100 to 400 uA, 1.8 V | at least 50% | none | | model, not built | pending |
-| efficiency_300u_stretch (stretch) | at least 70% | 72.1% | 72.1 | schematic | met |
-| wake_peak_current (stretch) | at most 5 mA | 3.25 mA (ff_hot) | 2.46 to 3.25 | schematic | met |
-| loop_settles: mean after the step | 470 to 560 mV | 505.9 mV (ss_cold) | 505.9 to 523.8 | schematic | met |
-| vout_mean_mismatch: 8 samples, tt | 470 to 560 mV | 525.7 mV | 520.7 to 525.7 | schematic | met |
-| wake_mismatch: 8 samples, tt | at most 2 us | 1.009 us | 0.967 to 1.009 | schematic | met |
+| efficiency_300u_stretch (stretch) | at least 70% | 69.3% | 69.3 | extracted stage | missed, gates nothing |
+| wake_peak_current (stretch) | at most 5 mA | 3.08 mA (ff_hot) | 2.54 to 3.08 | extracted stage | met |
+| loop_settles: mean after the step | 470 to 560 mV | 507.4 mV (ss_cold) | 507.4 to 529.0 | extracted stage | met |
+| vout_mean_mismatch: 8 samples, tt | 470 to 560 mV | 524.4 mV | 517.7 to 524.4 | extracted stage | met |
+| wake_mismatch: 8 samples, tt | at most 2 us | 1.071 us | 1.031 to 1.071 | extracted stage | met |
 | model_agreement: efficiency at 300 uA | at most 3 pp | none | | model, not built | pending |
 | sequencer_bench | 0 failures | none | | bench not built | pending |
 | sequencer_reset | 0 unknown outputs | none | | bench not built | pending |
 | flow_setup_slack | at least 0 ns | none | | flow not built | pending |
 | flow_hold_slack | at least 0 ns | none | | flow not built | pending |
 | flow_violations | 0 | none | | flow not built | pending |
+| pgood_in_regulation (own): en to pgood, 400 uA, 1.7 V, -20 and 85 C | at most 2 us | 1.651 us | 1.651 | extracted stage | met |
+| pgood_vout_min (own): least vout after pgood, 400 uA, 1.7 V, -20 and 85 C | at least 475 mV | 482.3 mV (ff, -20 C) | 482.3 to 492.2 | extracted stage | met |
+| full_rate_output (stage): open loop, one toggle every 20 ns, 400 uA, 1.7 V | at least 470 mV | 517.1 mV (ss_cold) | 517.1 to 522.6 | extracted stage | met |
 
-The last line of that run was SIGNOFF OPEN: every failed item is in signoff/pending. The signoff run took 1232 s of wall time, and the whole of `.ci/run`, with the builds and pytest, 1248 s. Its 40 ngspice runs took 9267 s of CPU time together (cpu_s in each run's log). A 10 uA regulation run is the longest at 590 to 650 s, and the idle run, with the sequencer on kit transistors, takes 480 s. A 200 uA regulation or wake run takes 110 to 200 s.
+The last rows marked own are the project's, in signoff/railsc.toml, and full_rate_output is the drawn stage's row in signoff/railsc_stage.toml, whose run also requires zero DRC errors and an LVS match. signoff/railsc.toml ended SIGNOFF OPEN with every failed item in signoff/pending, and signoff/railsc_stage.toml ended SIGNOFF PASS. Both planted faults were caught: the comparator's inputs swapped (regulates_tt reads 8.2 mV) and a C1 unit without its top-plate via (LVS).
+
+@CI_TIMES@
 
 ## Running it
 
-You need the machine's EDA image (ngspice 45, Verilator, Yosys, the sky130A kit under PDK_ROOT) and the tool `signoff`, which judges every row. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+You need the machine's EDA image (ngspice 45, Verilator, Yosys, Magic, Netgen, KLayout, the sky130A kit under PDK_ROOT) and the tool `signoff`, which judges every row. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Set up, build and run one whole-circuit transient at tt (wake and regulation at 200 uA), which writes build/main/railsc_tt.png:
 
@@ -82,21 +93,23 @@ Run the tests (pytest, then `signoff run` on each configuration in signoff/):
 
     bash scripts/setup.sh && make check
 
+`make layout` draws the power stage into build/layout/railsc_stage.gds, and `make layout-check` extracts a copy with the substrate cut under every NMOS tap ring and runs LVS on it, so that a ring joined to vss only through the substrate shows as an open. Both are part of `make all`. `make crossings` runs each block's bench at the crossings of the ranges from crossings/railsc_crossings.toml, outside CI, and writes doc/crossings.md.
+
 While you design, `signoff sim signoff/railsc.toml BENCH --corner tt --samples 0` runs one bench at one corner. The benches are in bench/, and each prints its CPU time as cpu_s.
 
 | Bench | Figures |
 |---|---|
-| regulation | vout_mean_mv, the mean over whole toggle cycles after 2.5 us, processor load of iload (200 uA unless a row sets it) |
-| efficiency | efficiency_pct at 300 uA over whole toggle cycles that are also whole processor cycles |
-| wake | wake_us from en to the last rise through 475 mV after which vout stays above, peak_iin_ma |
+| regulation | vout_mean_mv, the mean over whole toggle cycles after 2.5 us (the mean to the end of the record if the stage no longer toggles), processor load of iload (200 uA unless a row sets it) |
+| efficiency | efficiency_pct at 300 uA between toggles into phase 1 at least 1.3 us apart, ending where vout is nearest its start, with the stored energy corrected |
+| wake | wake_us from en to the last rise through 475 mV after which vout stays above, peak_iin_ma, pgood_us from en to pgood, pgood_vout_min_mv after pgood |
 | loadstep | undershoot_mv for a 20 to 400 uA step with a 2 ns edge, settled_mean_mv from 0.5 us after it |
 | shutdown | iin_ua with en low and clk running, sequencer on kit transistors |
-| idle | iin_ua with no load after pgood, sequencer on kit transistors |
-| comparator | threshold_mv, energy_fj, tdec_1mv_ns, tclk_req_20mv_ns |
+| idle | iin_ua with no load from 2.2 to 2.6 us, over whole toggle cycles, or whole clock periods when the stage does not toggle, sequencer on kit transistors |
+| comparator | threshold_mv, threshold_check_mv, energy_fj, tdec_1mv_ns, tclk_req_20mv_ns, tcheck_20mv_ns |
 | stage | vout at three toggle rates open loop, ro_ohm, egate_pj, cb1_pct and cb2_pct, cout_pf, skew_ps |
 | clkgen | dead12_ns and dead21_ns at the switch gates, skew_ns, toggle_errors, reset_errors, shutdown_na |
 | softstart | tau_us, ref_final_mv |
 
 The whole-circuit benches use the same sources: clk through 100 ohm with 200 ps edges, vref through 10 kohm, en with 1 ns edges, vin through 1 ohm, and the processor profile (a triangular spike every 40 ns with 2 ns rise and 8 ns fall, plus 10% leakage) with 100 pF. The measurements are in the Python package railsc/ (numpy and scipy), run as post scripts on the waveforms that each deck writes in its run folder.
 
-Documents: doc/datasheet.md, doc/design_review.rst (the review's findings and the tests that cover them) and doc/design_notes.md (each design failure with its cause and fix, and the attempts at missed budgets).
+Documents: doc/datasheet.md, doc/design_review.rst (the review's findings and the tests that cover them), doc/design_notes.md (each design failure with its cause and fix, the attempts at missed budgets and the step-cap comparison) and doc/crossings.md (the block benches at the crossings).

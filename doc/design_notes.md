@@ -31,6 +31,8 @@ The clock generator was designed against a stand-in of the stage's driver chains
 - ngspice stopped with "timestep too small" at the last req edge when the largest step equalled the 20 ps grid of the edge times. The bench caps the step at 19 ps.
 - A failed measurement once left `toggle_errors` printed as 0 from an earlier value. Every figure is computed into a new name, and the dead-time figures are printed only when all 18 gate edges were found.
 
+- With the extracted stage the dead time at ss_cold grew to 1.67 and 1.72 ns, over the 1.5 ns budget (1.24 and 1.27 ns at tt, 0.99 and 1.00 ns at ff_hot), because the stage's drawn phase rails carry 110 fF (p1) and 100 fF (p2) where the output buffers were sized for 40 fF. The buffers were doubled, the top level's estimate on p1 and p2 now covers only the 100 um route from the clock generator to the stage, and the delay chains' length went from 0.45 to 0.4 um. The dead time is now 1.31 and 1.33 ns at ss_cold, 0.98 at tt and 0.78 ns at ff_hot, with a skew of 0.15, 0.11 and 0.09 ns (`signoff sim signoff/railsc.toml clkgen --corner CORNER --samples 0` on the extracted stage).
+
 ## Comparator
 
 The comparator is a PMOS-input StrongARM with every device at L = 0.6 um, a 10 x 10 um MIM tail capacitor recharged to vin while clk is low, equalised integration nodes and a NAND output latch. Bench `comparator` gives a threshold of 15.8 mV above inn at tt, 11.2 mV at ss_cold and 20.9 mV at ff_hot. Over 8 mismatch samples at tt (`--samples 8`) the threshold lies between 10.5 and 20.2 mV, with a sigma of 3.7 mV.
