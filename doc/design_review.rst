@@ -41,10 +41,10 @@ the test or run that now covers it.
      - false budget
      - At most 1.2% of C1 on each of b1 and b2, nothing drawn under the
        flying-capacitor arrays.
-     - Bench ``stage`` prints Cb1 and Cb2 as a share of C1 from the schematic
-       with its estimated plate and wire loads. The figure from the extracted
-       stage and the model's bottom-plate term come with the drawn stage and
-       the model.
+     - Bench ``stage`` prints Cb1 and Cb2 as a share of C1 from the
+       extracted stage (0.72 to 0.90% over the corners in
+       ``signoff run signoff/railsc_stage.toml``); row efficiency_300u on the
+       extracted stage. The model's bottom-plate term comes with the model.
    * - R4
      - vout_mean at 10 uA, 1.9 V, ff_hot. Charge-sharing steps of 54 and
        36 mV with 300 pF of decoupling put the mean near 548 mV.
@@ -64,8 +64,8 @@ the test or run that now covers it.
      - breaks LVS of the drawn core
      - The schematic leaves the two junctions out and ties S3's p-well to
        vout and its deep n-well to vin.
-     - The schematic follows the fix. LVS of the drawn stage comes with its
-       layout, in a configuration of kind analog.
+     - LVS of the drawn stage in signoff/railsc_stage.toml (kind analog),
+       which matches with the junctions left out.
 
 Review of the first cut
 -----------------------
@@ -152,9 +152,12 @@ changed the sequencer, the comparator, the measurements and the CI plan.
      - A tap ring strapped to its sources but not to vss passes LVS, because
        every p-tap joins the one substrate node.
      - silent open, weak or dead stage
-     - Each tap ring has its own metal strap. ``make layout`` extracts a
-       check copy with the substrate cut under the rings and runs LVS on it.
-     - ``make layout``
+     - Each tap ring has its own metal strap. ``make layout-check`` extracts
+       a check copy with the substrate cut under the NMOS rings and runs LVS
+       on it.
+     - ``make layout-check``, part of ``make all`` in CI. A trial copy with
+       the S5 ring's strap removed failed it while the ordinary extraction
+       still matched.
    * - R16
      - Wake at ss_cold, 400 uA and 1.7 V with a threshold offset of up to
        +13 mV. Ripple lifts the sampled vout only about 5 mV over a mean of

@@ -49,7 +49,7 @@ XMD2 xn common common common sky130_fd_pr__pfet_01v8 w=1.1 l=0.6 ad=0.319 as=0.3
 
 * Check fingers
 * While check is high the C fingers join the inn side (35.2 um against 17.1 um), so the
-* trip point falls 30 to 37 mV. While check is low both switches are open and the fingers
+* trip point falls 28 to 35 mV. While check is low both switches are open and the fingers
 * are parked at vin, so they load neither xn nor common. Note that the park kicks inn low
 * by about 13 mV at tt (8 at ss_cold, 20 at ff_hot) when a check decision starts, because
 * the fingers' channel falls from vin to common through their gate capacitance.

@@ -49,7 +49,7 @@ The picture is written by `make layout-png` (scripts/layout_png.py) from build/l
 
 ## Results
 
-All figures come from `signoff run` inside `.ci/run` on a clean clone of commit @CI_COMMIT@ (2026-12-22, 8 cores). Every whole-circuit bench simulates the power stage extracted from its layout (capacitance only) with the comparator, clock generator and soft-start as schematics with estimated wire loads. signoff labels such a run "on the schematic", because not every block is drawn. The model is not built yet. "Worst" is the figure nearest its limit over the corners (tt, ss_cold, ff_hot), the `at` points and the 8 mismatch samples that the row names.
+All figures come from `signoff run` inside `.ci/run` on a clean clone of commit a09c70e (2026-12-22, 8 cores). Every whole-circuit bench simulates the power stage extracted from its layout (capacitance only) with the comparator, clock generator and soft-start as schematics with estimated wire loads. signoff labels such a run "on the schematic", because not every block is drawn. The model is not built yet. "Worst" is the figure nearest its limit over the corners (tt, ss_cold, ff_hot), the `at` points and the 8 mismatch samples that the row names.
 
 | Row | Limit | Worst | Range | Source | Status |
 |---|---|---|---|---|---|
@@ -75,11 +75,12 @@ All figures come from `signoff run` inside `.ci/run` on a clean clone of commit 
 | flow_violations | 0 | none | | flow not built | pending |
 | pgood_in_regulation (own): en to pgood, 400 uA, 1.7 V, -20 and 85 C | at most 2 us | 1.651 us | 1.651 | extracted stage | met |
 | pgood_vout_min (own): least vout after pgood, 400 uA, 1.7 V, -20 and 85 C | at least 475 mV | 482.3 mV (ff, -20 C) | 482.3 to 492.2 | extracted stage | met |
+| dead_time_12 and dead_time_21 (own): dead time at the switch gates | 0.5 to 1.5 ns | 1.328 ns (ss_cold) | 0.784 to 1.328 | extracted stage | met |
 | full_rate_output (stage): open loop, one toggle every 20 ns, 400 uA, 1.7 V | at least 470 mV | 517.1 mV (ss_cold) | 517.1 to 522.6 | extracted stage | met |
 
 The last rows marked own are the project's, in signoff/railsc.toml, and full_rate_output is the drawn stage's row in signoff/railsc_stage.toml, whose run also requires zero DRC errors and an LVS match. signoff/railsc.toml ended SIGNOFF OPEN with every failed item in signoff/pending, and signoff/railsc_stage.toml ended SIGNOFF PASS. Both planted faults were caught: the comparator's inputs swapped (regulates_tt reads 8.2 mV) and a C1 unit without its top-plate via (LVS).
 
-@CI_TIMES@
+The whole of `.ci/run`, with the builds, pytest and both signoff runs, took 1020 s of wall time on 8 cores, 1005 s of it in signoff (855 s for signoff/railsc.toml and 150 s for signoff/railsc_stage.toml). The 49 ngspice runs of signoff/railsc.toml took 5119 s of CPU time together (cpu_s in each run's log) and the three stage runs 60 s. A run of signoff/railsc.toml on the same circuits without the two dead-time rows took 5595 s of user CPU time and signoff/railsc_stage.toml 297 s (`time`), so the whole of CI takes about 6000 CPU seconds, and a machine with two cores needs about 50 minutes. A 10 uA regulation run is the longest at about 270 s, the idle run, with the sequencer on kit transistors, takes about 100 s, and a 200 uA regulation or wake run 70 to 95 s. doc/design_notes.md records how each deck's step cap was chosen.
 
 ## Running it
 

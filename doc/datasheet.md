@@ -38,7 +38,7 @@ The loop regulates at a threshold about 15 mV above the reference (16.8 mV at tt
 | Shutdown supply current (uA) | en low, clk running | | | 0.015 | at most 3 at ff_hot |
 | Idle supply current (uA) | no load, after pgood | 5.86 | | | at most 10 at tt |
 
-The corners are tt (1.8 V, 25 C), ss_cold (1.7 V, -20 C, res and cap high) and ff_hot (1.9 V, 85 C, res and cap low), and a row's own supply or temperature replaces the corner's. The ss_cold column of the pgood rows is slow silicon with high passives at both temperatures, and likewise for the others. The figures come from `signoff run signoff/railsc.toml` in the CI run on commit @CI_COMMIT@. Over 8 mismatch samples at tt, the mean output at 200 uA lies between 517.7 and 524.4 mV and the wake time between 1.031 and 1.071 us.
+The corners are tt (1.8 V, 25 C), ss_cold (1.7 V, -20 C, res and cap high) and ff_hot (1.9 V, 85 C, res and cap low), and a row's own supply or temperature replaces the corner's. The ss_cold column of the pgood rows is slow silicon with high passives at both temperatures, and likewise for the others. The figures come from `signoff run signoff/railsc.toml` in the CI run on commit a09c70e. Over 8 mismatch samples at tt, the mean output at 200 uA lies between 517.7 and 524.4 mV and the wake time between 1.031 and 1.071 us.
 
 The efficiency is taken between two toggles into phase 1 at least 1.3 us apart, the second chosen where vout is nearest its starting value, with the input energy corrected for the energy stored at vout. With no load the stage stops toggling after the wake and vout rests about 20 mV above the threshold, so the idle current is the comparator's and the leakage.
 
@@ -80,4 +80,4 @@ C1 and C2 are the two 5 x 11 arrays of 30 x 30 um MIM units on the left, each co
 
 ![vout and phase 1 at tt, 200 uA](railsc_tt.png)
 
-The plot is written by `make main` (railsc/main.py) from one run of the regulation bench at tt, 1.8 V and 200 uA.
+The plot is written by `make main` (railsc/main.py) from one run of the regulation bench at tt, 1.8 V and 200 uA, with the stage extracted, on commit a09c70e.

@@ -91,8 +91,11 @@ pgood comes from check decisions at a threshold about 30 mV under the regulation
 | 1 | three fingers on common, drain switch only | 16.96 | 6.1 at tt | the fingers follow common every cycle and kick inn |
 | 2 | source and drain switches, fingers parked at vin, four then five fingers | 15.80 | -13.7 / +19.0 / -5.0 | ss_cold check decisions do not finish while clk is high |
 | 3 | a 14 x 14 um tail capacitor that joins ctail only during a check, seven fingers | 15.81 | -20.9 / -20.2 / -9.4 | kept |
+| 3, final | as 3, with the forced packet of the pgood section loading eval | 16.79 | -17.9 / -18.2 / -5.4 | regulation thresholds 16.8, 11.2 and 22.7 mV, so the check sits 28 to 35 mV lower |
 
 At ss_cold the check fingers and dummies share the fixed tail charge, so common started 70 mV lower and the pair, which is near its threshold there, integrated twice the capacitance with less current. The check-only tail capacitor restores the charge and costs nothing in regulation decisions, since it is held at vin while check is low. Gating the fingers' gates instead of their source and drain kicked the gate by 90 mV through the switch, and a floating finger island drifted and forward-biased the xp dummy.
+
+Over 8 mismatch samples at tt (`--samples 8`) on the final circuit, the regulation threshold lies between 15.8 and 25.6 mV (sigma 3.9 mV) and the check threshold between -19.9 and -9.5 mV (sigma 3.6 mV). A check decision 20 mV over its threshold sets above 5.1, 8.9 and 4.0 ns after the clock edge at tt, ss_cold and ff_hot, so it finishes within the clock-high phase.
 
 When a check starts, the parked fingers' channel falls from vin to common and pulls inn down through the gate capacitance, by 12.9 mV at tt, 8.0 at ss_cold and 19.6 mV at ff_hot in the comparator bench with its 100 kohm and 3 pF reference. The next regulation decision sees inn about 0.9 mV high. In the whole circuit the check comes after ss_bypass, when the reference is driven through the bypass switch and the kick decays faster.
 
