@@ -2,7 +2,7 @@
 
 # Crossings
 
-Each block's own bench was run once at the crossings of the specification's ranges, on the netlists that crossings/railsc_crossings.toml names, with `make crossings`. These runs are not part of CI. A figure outside its block budget, or a bench that failed, is listed under Misses.
+Each block's own bench was run once at the crossings of the specification's ranges, on the netlists that crossings/railsc_crossings.toml names, with `make crossings` on commit ae025dc. These runs are not part of CI. A figure outside its block budget, or a bench that failed, is listed under Misses.
 
 | Crossing | Process, temperature, supply, passives |
 |---|---|
@@ -17,10 +17,10 @@ Budgets: ref_final_mv 499 to 501.
 
 | Crossing | t10 | t90 | tau_us | ref_final | ref_final_mv | cpu_s |
 |---|---|---|---|---|---|---|
-| ss_cold_1v7 | 1.3668e-07 | 8.9321e-07 | 0.34431 | 0.5 | 500 | 0.28 |
-| ff_hot_1v7 | 1.3137e-07 | 7.7737e-07 | 0.294 | 0.5 | 500 | 0.26 |
-| ss_passives_low | 1.2828e-07 | 7.1071e-07 | 0.26507 | 0.5 | 500 | 0.29 |
-| ff_passives_high | 1.5121e-07 | 1.2075e-06 | 0.48072 | 0.5 | 500 | 0.24 |
+| ss_cold_1v7 | 1.3668e-07 | 8.9321e-07 | 0.34431 | 0.5 | 500 | 0.41 |
+| ff_hot_1v7 | 1.3137e-07 | 7.7737e-07 | 0.294 | 0.5 | 500 | 0.35 |
+| ss_passives_low | 1.2828e-07 | 7.1071e-07 | 0.26507 | 0.5 | 500 | 0.45 |
+| ff_passives_high | 1.5121e-07 | 1.2075e-06 | 0.48072 | 0.5 | 500 | 0.4 |
 
 Commands:
 
@@ -35,10 +35,10 @@ Budgets: dead12_ns 0.5 to 1.5, dead21_ns 0.5 to 1.5, toggle_errors 0, reset_erro
 
 | Crossing | dead12_ns | dead21_ns | skew_ns | dead12_out_ns | dead21_out_ns | toggle_errors | reset_errors | shutdown_na | cpu_s |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_1v7 | 1.3149 | 1.3315 | 0.1502 | 1.3975 | 1.4214 | 0 | 0 | 0.06712 | 12.01 |
-| ff_hot_1v7 | 0.9673 | 0.9668 | 0.1086 | 1.038 | 1.0542 | 0 | 0 | 0.33814 | 12.6 |
-| ss_passives_low | 1.3151 | 1.3353 | 0.1464 | 1.3975 | 1.4214 | 0 | 0 | 0.06712 | 12.54 |
-| ff_passives_high | 0.7847 | 0.7815 | 0.091 | 0.85122 | 0.86494 | 0 | 0 | 0.39392 | 13.68 |
+| ss_cold_1v7 | 1.3149 | 1.3315 | 0.1502 | 1.3975 | 1.4214 | 0 | 0 | 0.06712 | 12.16 |
+| ff_hot_1v7 | 0.9673 | 0.9668 | 0.1086 | 1.038 | 1.0542 | 0 | 0 | 0.33814 | 14.13 |
+| ss_passives_low | 1.3151 | 1.3353 | 0.1464 | 1.3975 | 1.4214 | 0 | 0 | 0.06712 | 13.3 |
+| ff_passives_high | 0.7847 | 0.7815 | 0.091 | 0.85122 | 0.86494 | 0 | 0 | 0.39392 | 12.8 |
 
 Commands:
 
@@ -53,10 +53,10 @@ Budgets: energy_fj at most 250, tdec_1mv_ns at most 5, tclk_req_20mv_ns at most 
 
 | Crossing | threshold_mv | energy_fj | tclk_req_20mv_ns | threshold_check_mv | tcheck_20mv_ns | cpu_s | tdec_1mv_ns |
 |---|---|---|---|---|---|---|---|
-| ss_cold_1v7 | 10.72 | 179.38 | 7.582 | -15.265 | 9.1211 | 27.99 |  |
-| ff_hot_1v7 | 20.023 | 253.34 | 4.5699 | -19.117 | 5.4082 | 32.23 | 7.3834 |
-| ss_passives_low | 9.6919 | 174.87 | 7.8924 | -11.828 | 9.271 | 26.73 |  |
-| ff_passives_high | 22.56 | 356.97 | 3.3058 | -3.9578 | 3.8922 | 29.59 | 4.7393 |
+| ss_cold_1v7 | 10.72 | 179.38 | 7.582 | -15.265 | 9.1211 | 31.04 |  |
+| ff_hot_1v7 | 20.023 | 253.34 | 4.5699 | -19.117 | 5.4082 | 34.65 | 7.3834 |
+| ss_passives_low | 9.6919 | 174.87 | 7.8924 | -11.828 | 9.271 | 28.65 |  |
+| ff_passives_high | 22.56 | 356.97 | 3.3058 | -3.9578 | 3.8922 | 31.35 | 4.7393 |
 
 Commands:
 
@@ -71,10 +71,10 @@ Budgets: vout_t20_mv at least 470, ro_ohm at most 130, egate_pj at most 2, cb1_p
 
 | Crossing | c1_pf | c2_pf | cb1_pct | cb2_pct | cout_pf | egate_pj | vout_t20_mv | ro_ohm | skew_ps | delay_max_ps | vout_t40_mv | vout_t200_mv | cpu_s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_1v7 | 104.64 | 104.64 | 0.80717 | 0.8072 | 548.73 | 2.0321 | 515.16 | 128.76 | 163.85 | 400.79 | 493.21 | 240.55 | 19.61 |
-| ff_hot_1v7 | 93.077 | 93.077 | 0.90071 | 0.90074 | 561.71 | 2.2142 | 521.63 | 112.6 | 129.18 | 301.65 | 491.44 | 227.42 | 19.67 |
-| ss_passives_low | 93.077 | 93.077 | 0.9074 | 0.90744 | 533.6 | 2.0322 | 512.64 | 135.07 | 164.09 | 401.02 | 486.27 | 191.02 | 19.64 |
-| ff_passives_high | 116.84 | 116.84 | 0.71753 | 0.71755 | 592.82 | 2.2143 | 527.21 | 98.639 | 129.84 | 302.32 | 505.06 | 299.97 | 19.74 |
+| ss_cold_1v7 | 104.64 | 104.64 | 0.80717 | 0.8072 | 548.73 | 2.0321 | 515.16 | 128.76 | 163.85 | 400.79 | 493.21 | 240.55 | 19.84 |
+| ff_hot_1v7 | 93.077 | 93.077 | 0.90071 | 0.90074 | 561.71 | 2.2142 | 521.63 | 112.6 | 129.18 | 301.65 | 491.44 | 227.42 | 19.28 |
+| ss_passives_low | 93.077 | 93.077 | 0.9074 | 0.90744 | 533.6 | 2.0322 | 512.64 | 135.07 | 164.09 | 401.02 | 486.27 | 191.02 | 19.8 |
+| ff_passives_high | 116.84 | 116.84 | 0.71753 | 0.71755 | 592.82 | 2.2143 | 527.21 | 98.639 | 129.84 | 302.32 | 505.06 | 299.97 | 19.32 |
 
 Commands:
 
