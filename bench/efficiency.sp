@@ -2,7 +2,8 @@ Railsc efficiency bench
 
 * The window runs at least 1.3 us from the first toggle into phase 1 after
 * tsettle, which comes within 0.16 us, and its end is picked among the edges
-* of one more repeat of the toggle pattern (0.68 us at 300 uA and tt).
+* of one more repeat of the toggle pattern (1.0 us at 300 uA and tt with the
+* stage extracted).
 .param iload=300u
 .param tsettle=2.5u
 .param tstop={tsettle + 2.2u}
