@@ -238,7 +238,7 @@ def idle_current(time, iin, vout, phase1, start, level, clock_period):
     rises = crossings(time, phase1, level)
     rises = rises[rises >= start]
     if rises.size >= 2:
-        return average(time, iin, rises[0], rises[-1]), rises.size - 1
+        return average(time, iin, *cycle_window(rises, start)), rises.size - 1
 
     falls = crossings(time, phase1, level, rising=False)
     if rises.size or np.any(falls >= start):
