@@ -60,7 +60,7 @@ The efficiency is taken between two toggles into phase 1 at least 1.3 us apart, 
 | Comparator | clock to above, 20 mV over the check threshold (ns) | 5.1 | 8.9 | 4.0 | within the 10 ns clock-high phase |
 | Soft-start | ramp time constant (us) | 0.36 | 0.43 | 0.29 | about 0.33 |
 
-The stage figures come from `signoff run signoff/railsc_stage.toml` on the extracted stage at 1.7 V and 400 uA, and the others from `signoff sim signoff/railsc.toml BENCH --corner CORNER --samples 0` on the same circuits as the CI run. Over 8 mismatch samples at tt (`--samples 8`), the regulation threshold lies between 15.8 and 25.6 mV above inn (sigma 3.9 mV) and the check threshold between -19.9 and -9.5 mV (sigma 3.6 mV). The comparator misses its energy and speed budgets and the drawn stage its gate-energy budget, as doc/design_notes.md records and signoff/pending lists. The loop still regulates at every corner, because an undecided cycle counts as no toggle and the next decision sees more overdrive.
+The stage figures come from `signoff run signoff/railsc_stage.toml` in the CI run on commit a09c70e, on the extracted stage at 1.7 V and 400 uA. The others come from `signoff sim signoff/railsc.toml BENCH --corner CORNER --samples 0` on commit 393f951, schematics with estimated wire loads loading the extracted stage. Over 8 mismatch samples at tt (`--samples 8`, same commit), the regulation threshold lies between 15.8 and 25.6 mV above inn (sigma 3.9 mV) and the check threshold between -19.9 and -9.5 mV (sigma 3.6 mV). The comparator misses its energy and speed budgets and the drawn stage its gate-energy budget, as doc/design_notes.md records and signoff/pending lists. The loop still regulates at every corner, because an undecided cycle counts as no toggle and the next decision sees more overdrive.
 
 The block benches were also run at the crossings of the ranges (slow and cold, fast and hot at low supply, and passives against transistors). doc/crossings.md gives every figure with its command.
 

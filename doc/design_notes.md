@@ -109,6 +109,12 @@ When a check starts, the parked fingers' channel falls from vin to common and pu
 
 Each run is `signoff sim signoff/railsc.toml wake --corner CORNER --samples 0` on the extracted stage. pgood rises 1.65 us after en at every corner and temperature of the rows. The forced packet costs one extra toggle at light load, once, because pgood rises at the first check that reads above. The comparator's regulation threshold moved from 15.8 to 16.8 mV at tt with the extra gate load on eval, and its energy per decision from 266 to 277 fJ, within the 318 fJ that idle_current allows.
 
+## Crossings
+
+- At ss, -20 C and 1.7 V with typical passives the 1 mV decision never set above, the bench's `meas` of tabove failed, and signoff voided the whole comparator run because later lines use that value. The bench already printed tdec_1mv_ns only when both decisions finish within clk high, so tabove and tbelow are now the comparator bench's may_fail measures, and the run reports its other figures.
+- scripts/crossings.py first stopped on a figure printed as `none` (the failed tabove), and it did not recognise the figure lines of the stage, which carry the `at` values after the corner. It now leaves out `none` figures, which then count as misses, reads the `at` values, and fails a run whose figure line it cannot read.
+- The clock generator's dead time over 1.5 ns at ss was the only crossing miss that was mended (Clock generator, above). The others are the block budgets in signoff/pending.
+
 ## Run time
 
 ngspice caps its internal step at the print step of `.tran`, so each deck's step was chosen by comparing its figures at tt with a 50 ps run, keeping the coarsest step within 1 mV and 0.2 points. Each figure is from `signoff sim signoff/railsc.toml BENCH --corner tt --samples 0` with the deck's `.tran` step changed.
