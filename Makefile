@@ -11,7 +11,7 @@ RTL := rtl/railsc_seq.sv rtl/railsc_seq_cosim.sv
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 
-.PHONY: all cosim synth main test check setup clean crossings layout layout-check layout-png
+.PHONY: all cosim synth main test check setup clean crossings layout layout-check layout-png datasheet
 
 all: cosim synth layout layout-check
 
@@ -68,6 +68,10 @@ build/layout/check/lvs.ok: layout/railsc_stage.tcl spice/railsc_stage.sp
 # Picture of the layout for the documents
 layout-png: build/layout/railsc_stage.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/railsc_stage.gds -rd png=doc/railsc_stage_layout.png
+
+# Datasheet plots from a finished signoff run of signoff/railsc.toml
+datasheet:
+	$(PYTHON) scripts/datasheet_plots.py
 
 # One whole-circuit run at tt with a plot of wake and regulation
 main: all

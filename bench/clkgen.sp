@@ -43,6 +43,10 @@ let half = supply / 2
 meas tran shutdown_avg avg i(vsense) from=1n to=4n > /dev/null
 let shutdown_na = 1e9 * shutdown_avg
 
+* Take the energy of two whole periods, req rising at 21, 41, 61 and 81 ns
+meas tran toggle_charge integ i(vsense) from=20n to=100n > /dev/null
+let energy_pj = supply * toggle_charge / 2 / 1p
+
 * Time phase 2 to phase 1 after the third req edge
 meas tran p2_fall_a when v(p2)=$&half fall=1 td=61n > /dev/null
 meas tran p1_rise_a when v(p1)=$&half rise=1 td=61n > /dev/null
@@ -118,6 +122,7 @@ echo "dead21_out_ns = $&dead21_out_ns"
 echo "toggle_errors = $&toggle_errors"
 echo "reset_errors = $&reset_errors"
 echo "shutdown_na = $&shutdown_na"
+echo "energy_pj = $&energy_pj"
 
 * report the CPU time
 shell $ROOT/scripts/cpu_seconds $$

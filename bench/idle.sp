@@ -16,6 +16,9 @@ Venable en 0 pwl(0 0 100n 0 101n {vdd})
 Xdut vin 0 vout vref clk en pgood railsc
 
 .save v(vout) v(vin) v(pgood) v(xdut.p1) i(Vsupply)
+* Integrate with gear, since the trapezoidal rule at 500 ps lets a ramp_count
+* flop of the kit-cell sequencer take its D input from after the clock edge
+.option method=gear
 .tran 500p {tstop}
 
 .control

@@ -131,7 +131,8 @@ foreach rate 20 40 200
   let area = integ(v(vout))
   let mean = area[length(area)-1]/(time[length(time)-1] - time[0])
   let vout_t{$rate}_mv = mean/1m
-  print vout_t{$rate}_mv
+  let ro_t{$rate}_ohm = (vsupply/3 - mean)/iload_c
+  print vout_t{$rate}_mv ro_t{$rate}_ohm
 
   if $rate eq 20
     let ro_ohm = (vsupply/3 - mean)/iload_c

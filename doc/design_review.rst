@@ -25,8 +25,8 @@ the test or run that now covers it.
        tied high.
      - Benches ``shutdown`` and ``idle`` (rows shutdown_current and
        idle_current) with the sequencer as its Yosys netlist on the kit's
-       transistor-level cells. The sequencer bench that counts register clock
-       edges is still to come.
+       transistor-level cells. Bench ``sequencer`` (row sequencer_bench)
+       counts every gated clock edge in shutdown and after pgood.
    * - R2
      - Idle at tt. A plain StrongARM with a 7.6 um2 input pair costs 330 to
        420 fJ a decision, 9 to 12 uA at 50 MHz.
@@ -44,7 +44,8 @@ the test or run that now covers it.
      - Bench ``stage`` prints Cb1 and Cb2 as a share of C1 from the
        extracted stage (0.72 to 0.90% over the corners in
        ``signoff run signoff/railsc_stage.toml``); row efficiency_300u on the
-       extracted stage. The model's bottom-plate term comes with the model.
+       extracted stage. Bench ``model`` reads them for its bottom-plate term
+       (rows model_efficiency and model_agreement).
    * - R4
      - vout_mean at 10 uA, 1.9 V, ff_hot. Charge-sharing steps of 54 and
        36 mV with 300 pF of decoupling put the mean near 548 mV.

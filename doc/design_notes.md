@@ -145,3 +145,26 @@ Every deck now uses 500 ps except the load step, which uses 200 ps (68 s of CPU 
 - The efficiency figure still depends on the window's length by up to 1 point when the window is not a whole repeat of the toggle pattern, because the packets within a repeat differ in size. The nearest-vout end picks a whole repeat on every record read so far.
 - With no load at tt the stage makes its last toggle during the wake and none after it. vout rests about 20 mV over the regulation threshold and creeps up at about 5 uV/us from leakage, so no whole toggle cycle exists. The idle figure is then the mean over whole clock periods from 2.2 to 2.6 us, and the measurement refuses a record in which vout falls across the window.
 - An idle run to 10 us did not finish in the bench's 20 minutes, because the sequencer on kit transistors costs about 2 CPU minutes per simulated microsecond at 50 ps.
+
+## Model
+
+railsc/model.py follows the output-impedance model of the reference thesis (doctoral thesis on fully integrated switched-capacitor DC-DC converters for near-threshold adaptive processors, sections 2.1 and 2.4). Ro is the root-sum-square of the slow-switching limit kc/(Ctot f) and the fast-switching limit Rfsl, and the switching frequency is the one at which Ro carries the load from vin/3 down to vout. The two limits come from the stage bench's open-loop Ro at one toggle every 20 ns and every 200 ns (f of 25 and 2.5 MHz). The fit gives kc of 0.392 to 0.393 at the three corners against 4/9 for a 3:1 Dickson whose output capacitance is small, because the 690 pF at vout holds the output while the flying capacitors share charge.
+
+The first form of the mean output, the trip point plus half a toggle's step, read 528 mV at 300 uA and tt against 518.9 mV in the efficiency record, which is about 1.2 points of efficiency. The waveform shows why. A sample falls under the trip point when a processor spike (about 15 mV at 300 uA) carries it across, so the sample before a toggle lies on average half a spike under the trip point. The packet then arrives 9 to 12 ns after the clock edge (comparator, driver, and the flying pair's charge-sharing time constant Rfsl C1 C2/(C1 + C2)), while the load goes on drawing. The mean output is therefore the trip point, less half a spike's drop, plus half a toggle's step, less the droop over that delay, all on the capacitance that holds vout (the stage's output capacitance, the bench's 100 pF and the flying pair in series). The spike terms belong to the processor profile of the benches.
+
+The model's control loss is the comparator's energy per decision at 50 MHz, the clock generator's energy per period (its own supply in bench clkgen, with the extracted stage as its load, 1.34 pJ at tt) and the sequencer's leakage after pgood (bench sequencer_leakage, 5.3 nA at tt). The comparator's offset is the input pair's alone, from the kit's threshold mismatch parameter of pfet_01v8 (5.856 mV um per device, sw_mm_vth0_sky130_fd_pr__pfet_01v8 in the kit's continuous/models_global.spice), 2.80 mV for one sigma. Its noise is an estimate from .noise at a frozen mid-integration bias (bench comparator_noise), 244 to 358 uV rms over the corners, integrated over 1/(2 Tint). The least efficiency takes the trip point 3 sigma either side.
+
+On the tree committed with the model, `signoff sim signoff/railsc.toml model --corner C` gave an agreement of 0.01, 0.31 and 0.41 points at tt, ss_cold and ff_hot, with the model's mean output within 1.0 mV of the transistors' at 300 uA.
+
+## Planted fault in the S2 driver
+
+The planted circuit fault that should move the model reverses the taper of the S2 driver chain, in the schematic and the drawn stage together, so that the copy still passes LVS. It is not caught. With the patch, `signoff sim signoff/railsc.toml model` read model_efficiency 62.01% at tt and 63.45% at ss_cold, against 62.00% and 63.45% without it, and the transistors' efficiency at 300 uA moved from 69.35 to 69.41% at tt. The extracted stage bench shows why: the reversed chain's small last stage switches S2's gate more slowly (driver delay 720 against 320 ps, skew 535 against 135 ps at tt), but its gate energy per period falls from 2.39 to 2.29 pJ, because the wide first stage is charged from p2 rather than from vin, and Ro at 25 MHz rises only from 106.6 to 107.2 ohm. The slower edge stays well inside the 1 ns dead time, so no switches overlap. No row of the model can see this slip, and it is kept as a listed miss (railsc:faults:s2_taper in signoff/pending) rather than replaced.
+
+## Sequencer testbench and flow
+
+- The Verilator testbench (bench/seq/railsc_seq_tb.sv) runs a cycle model of the wake plan beside the RTL and compares every output 1 ns after each clock edge, through wakes in both clock phases, en pulses shorter than a clock, restarts during the ramp and 200 random en patterns, and counts every edge of the gated clock in shutdown and after pgood. The planted pgood fault (pgood at the end of the ramp count) gave 23,206 failures.
+- In Icarus, en held low by a declaration from time 0 has no edge, so the RTL's asynchronous reset never acts and every output reads X. Silicon resets on the level, and the Verilator co-simulation starts at zero. The reset test drives en low with `#0 en = 0`, which makes an edge after every register process is waiting.
+- The flow's own port buffers were clkdlybuf4s15_1 delay cells, which Magic's DRC flags for licon.8a (14 errors) and which add about 0.6 ns at each port. The ports are now buffered with buf_2, and the final GDS has no Magic DRC error. ORFS's KLayout DRC is not part of `make finish`, so scripts/flow.sh runs the `drc` target after it.
+- The setup slack (0.171 ns) is set by above, which is given 9.5 ns of input delay because a check decision took up to 9.3 ns at the slow crossings. The flow times both corners in one session and pairs slow data with the fast clock latency. The slow corner timed alone gave 0.41 ns. The path from pgood to the clock gate's A_N input is not timed by the flow. At the slow corner pgood reached the gate 1.83 ns after the falling clock edge, which leaves about 8 ns of the low phase.
+- The flow report reader first took the last router count that was a number, so a garbled last count let an earlier pass's count through. Its test (tests/test_flow_report.py) found this, and the reader now refuses a last count that is not a number.
+- The sequencer on kit transistors raised pgood 12 cycles early in bench sequencer_leakage (1.43 against 1.67 us with en at 10 ns). The gate-level Verilog, its SPICE netlist and the flow's netlists all match the RTL cycle for cycle in Icarus, so the cause lay in the simulation. With the trapezoidal rule at 500 ps steps the nodes rang past the rails, and ramp_count's bit 2 took its D input from about 0.6 ns after the clock edge on three edges, so the count jumped by 4 each time and ss_bypass came at edge 55 instead of 67. The decks that run the counting sequencer on kit cells (sequencer_leakage and idle) now integrate with gear. pgood then rises 1.65 us after en, as in the RTL, and idle_current at tt moved from 5.855 to 5.879 uA (`signoff sim signoff/railsc.toml idle --corner tt --samples 0`). The shutdown deck holds en low, so its counters never run.
