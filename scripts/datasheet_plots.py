@@ -17,6 +17,7 @@ import numpy as np  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
 from matplotlib.patches import Patch  # noqa: E402
 from PIL import Image  # noqa: E402
+from PIL.PngImagePlugin import PngInfo  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -276,8 +277,10 @@ def save(figure, path):
     # Store through a 256-colour palette, since dense ripple in full RGBA runs past 100 kB
     buffer.seek(0)
     image = Image.open(buffer).convert("RGB").quantize(colors=256)
+    info = PngInfo()
+    info.add_text("Software", "scripts/datasheet_plots.py (make datasheet)")
     try:
-        image.save(path, optimize=True)
+        image.save(path, optimize=True, pnginfo=info)
     except OSError as error:
         raise PlotError(f"cannot write {path}: {error.strerror}") from None
     progress(f"wrote {shown(path)} ({path.stat().st_size / 1024:.0f} kB)")

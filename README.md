@@ -2,7 +2,7 @@
 
 Railsc is a hard macro for SKY130: a fully integrated 3:1 Dickson switched-capacitor step-down converter that brings a 0.50 V rail into regulation within 2 us of enable, from a 1.7 to 1.9 V supply, for an always-on accelerator tile. Its control is hysteretic. A clocked comparator compares vout with a soft-started copy of the reference on every rising edge of the 50 MHz clock, and when vout is below the threshold its request toggles the power stage into its other phase, so the switching frequency follows the load. pgood rises when a check decision, taken at a threshold about 30 mV lower, finds the rail above it.
 
-Every analog block is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po, and the power stage is drawn by a Magic Tcl script from the kit's device generators. The sequencer is synthesisable SystemVerilog. It runs inside the whole-circuit transients through d_cosim and Verilator, and the shutdown and idle benches simulate its Yosys netlist on the kit's transistor-level cells.
+Every analog block is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po, and the power stage is drawn by a Magic Tcl script from the kit's device generators. The sequencer is synthesisable SystemVerilog. It runs inside the whole-circuit transients through d_cosim and Verilator, and the shutdown and idle benches simulate its Yosys netlist on the kit's transistor-level cells. A self-checking Verilator testbench and an Icarus reset test check it, and one script takes it through the stock OpenROAD flow on sky130_fd_sc_hd. A Python output-impedance model, fed by block simulations at each corner, gives the efficiency over the load range and is compared with the transistors at 300 uA.
 
 ## Block diagram
 
@@ -49,42 +49,44 @@ The picture is written by `make layout-png` (scripts/layout_png.py) from build/l
 
 ## Results
 
-All figures come from `signoff run` inside `.ci/run` on a clean clone of commit a09c70e (2026-12-22, 8 cores). Every whole-circuit bench simulates the power stage extracted from its layout (capacitance only) with the comparator, clock generator and soft-start as schematics with estimated wire loads. signoff labels such a run "on the schematic", because not every block is drawn. The model is not built yet. "Worst" is the figure nearest its limit over the corners (tt, ss_cold, ff_hot), the `at` points and the 8 mismatch samples that the row names.
+All figures come from `signoff run` inside `.ci/run` on a clean clone of commit 9644790 (2026-12-22, 8 cores), and doc/datasheet.md gives them per corner with the model's curves. Every whole-circuit bench simulates the power stage extracted from its layout (capacitance only) with the comparator, clock generator and soft-start as schematics with estimated wire loads. signoff labels such a run "on the schematic", because not every block is drawn. The model's parameters are simulated on the same netlists at each corner. "Worst" is the figure nearest its limit over the corners (tt, ss_cold, ff_hot), the `at` points and the 8 mismatch samples that the row names.
 
-| Row | Limit | Worst | Range | Source | Status |
+| Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| regulates_tt: mean output, 200 uA, tt | 470 to 560 mV | 521.5 mV | 521.5 | extracted stage | met |
-| regulates: mean output, 200 uA | 470 to 560 mV | 533.5 mV (ff_hot) | 514.1 to 533.5 | extracted stage | met |
-| vout_mean: 10 to 400 uA, 1.7 to 1.9 V | 470 to 560 mV | 537.3 mV (ff_hot, 10 uA, 1.9 V) | 502.7 to 537.3 | extracted stage | met |
-| efficiency_300u: 300 uA, 1.8 V, tt | at least 60% | 69.3% | 69.3 | extracted stage | met |
-| wake: 200 uA | at most 2 us | 1.29 us (ss_cold) | 0.89 to 1.29 | extracted stage | met |
-| undershoot: 20 to 400 uA step | at most 110 mV | 32.5 mV (ss_cold) | 23.7 to 32.5 | extracted stage | met |
-| shutdown_current: ff_hot | at most 3 uA | 0.015 uA | 0.015 | extracted stage, sequencer on kit cells | met |
-| idle_current: tt, no load | at most 10 uA | 5.86 uA | 5.86 | extracted stage, sequencer on kit cells | met |
-| model_efficiency: 100 to 400 uA, 1.8 V | at least 50% | none | | model, not built | pending |
-| efficiency_300u_stretch (stretch) | at least 70% | 69.3% | 69.3 | extracted stage | missed, gates nothing |
-| wake_peak_current (stretch) | at most 5 mA | 3.08 mA (ff_hot) | 2.54 to 3.08 | extracted stage | met |
-| loop_settles: mean after the step | 470 to 560 mV | 507.4 mV (ss_cold) | 507.4 to 529.0 | extracted stage | met |
-| vout_mean_mismatch: 8 samples, tt | 470 to 560 mV | 524.4 mV | 517.7 to 524.4 | extracted stage | met |
-| wake_mismatch: 8 samples, tt | at most 2 us | 1.071 us | 1.031 to 1.071 | extracted stage | met |
-| model_agreement: efficiency at 300 uA | at most 3 pp | none | | model, not built | pending |
-| sequencer_bench | 0 failures | none | | bench not built | pending |
-| sequencer_reset | 0 unknown outputs | none | | bench not built | pending |
-| flow_setup_slack | at least 0 ns | none | | flow not built | pending |
-| flow_hold_slack | at least 0 ns | none | | flow not built | pending |
-| flow_violations | 0 | none | | flow not built | pending |
-| pgood_in_regulation (own): en to pgood, 400 uA, 1.7 V, -20 and 85 C | at most 2 us | 1.651 us | 1.651 | extracted stage | met |
-| pgood_vout_min (own): least vout after pgood, 400 uA, 1.7 V, -20 and 85 C | at least 475 mV | 482.3 mV (ff, -20 C) | 482.3 to 492.2 | extracted stage | met |
-| dead_time_12 and dead_time_21 (own): dead time at the switch gates | 0.5 to 1.5 ns | 1.328 ns (ss_cold) | 0.784 to 1.328 | extracted stage | met |
-| full_rate_output (stage): open loop, one toggle every 20 ns, 400 uA, 1.7 V | at least 470 mV | 517.1 mV (ss_cold) | 517.1 to 522.6 | extracted stage | met |
+| regulates_tt: mean output, 200 uA, tt | 470 to 560 mV | 521.5 mV | tt | extracted stage | met |
+| regulates: mean output, 200 uA | 470 to 560 mV | 533.5 mV | ff_hot | extracted stage | met |
+| vout_mean: 10 to 400 uA, 1.7 to 1.9 V | 470 to 560 mV | 537.3 mV | ff_hot, 10 uA, 1.9 V | extracted stage | met |
+| efficiency_300u: 300 uA, 1.8 V, tt | at least 60% | 69.3% | tt | extracted stage | met |
+| wake: 200 uA | at most 2 us | 1.29 us | ss_cold | extracted stage | met |
+| undershoot: 20 to 400 uA step | at most 110 mV | 32.5 mV | ss_cold | extracted stage | met |
+| shutdown_current: ff_hot | at most 3 uA | 0.015 uA | ff_hot | extracted stage, sequencer on kit cells | met |
+| idle_current: tt, no load | at most 10 uA | 5.88 uA | tt | extracted stage, sequencer on kit cells | met |
+| model_efficiency: 100 to 400 uA, 1.8 V | at least 50% | 59.9% | ff_hot | model, parameters from the extracted stage | met |
+| efficiency_300u_stretch (stretch) | at least 70% | 69.3% | tt | extracted stage | missed, gates nothing |
+| wake_peak_current (stretch) | at most 5 mA | 3.08 mA | ff_hot | extracted stage | met |
+| loop_settles: mean after the step | 470 to 560 mV | 507.4 mV | ss_cold | extracted stage | met |
+| vout_mean_mismatch: 8 samples, tt | 470 to 560 mV | 524.4 mV | tt, sample 8 | extracted stage | met |
+| wake_mismatch: 8 samples, tt | at most 2 us | 1.071 us | tt, sample 3 | extracted stage | met |
+| model_agreement: efficiency at 300 uA | at most 3 pp | 0.41 pp | ff_hot | model against extracted stage | met |
+| sequencer_bench: failed checks | 0 | 0 | | RTL in Verilator | met |
+| sequencer_reset: unknown outputs | 0 | 0 | | RTL in Icarus | met |
+| flow_setup_slack | at least 0 ns | 0.171 ns | slow and fast | routed sequencer | met |
+| flow_hold_slack | at least 0 ns | 0.192 ns | slow and fast | routed sequencer | met |
+| flow_violations | 0 | 0 | | routed sequencer | met |
+| pgood_in_regulation (own): en to pgood, 400 uA, 1.7 V, -20 and 85 C | at most 2 us | 1.651 us | every corner | extracted stage | met |
+| pgood_vout_min (own): least vout after pgood, 400 uA, 1.7 V, -20 and 85 C | at least 475 mV | 482.3 mV | ff, -20 C | extracted stage | met |
+| dead_time_12 and dead_time_21 (own): dead time at the switch gates | 0.5 to 1.5 ns | 1.328 ns | ss_cold | extracted stage | met |
+| full_rate_output (stage): open loop, one toggle every 20 ns, 400 uA, 1.7 V | at least 470 mV | 517.1 mV | ss_cold | extracted stage | met |
 
-The last rows marked own are the project's, in signoff/railsc.toml, and full_rate_output is the drawn stage's row in signoff/railsc_stage.toml, whose run also requires zero DRC errors and an LVS match. signoff/railsc.toml ended SIGNOFF OPEN with every failed item in signoff/pending, and signoff/railsc_stage.toml ended SIGNOFF PASS. Both planted faults were caught: the comparator's inputs swapped (regulates_tt reads 8.2 mV) and a C1 unit without its top-plate via (LVS).
+The rows marked own are the project's, in signoff/railsc.toml, and full_rate_output is the drawn stage's row in signoff/railsc_stage.toml, whose run also requires zero DRC errors and an LVS match. Every row is met except the stretch row efficiency_300u_stretch, which gates nothing, and signoff/pending lists it with the architecture's block budgets that are still missed.
 
-The whole of `.ci/run`, with the builds, pytest and both signoff runs, took 1020 s of wall time on 8 cores, 1005 s of it in signoff (855 s for signoff/railsc.toml and 150 s for signoff/railsc_stage.toml). The 49 ngspice runs of signoff/railsc.toml took 5119 s of CPU time together (cpu_s in each run's log) and the three stage runs 60 s. A run of signoff/railsc.toml on the same circuits without the two dead-time rows took 5595 s of user CPU time and signoff/railsc_stage.toml 297 s (`time`), so the whole of CI takes about 6000 CPU seconds, and a machine with two cores needs about 50 minutes. A 10 uA regulation run is the longest at about 270 s, the idle run, with the sequencer on kit transistors, takes about 100 s, and a 200 uA regulation or wake run 70 to 95 s. doc/design_notes.md records how each deck's step cap was chosen.
+Four planted faults are applied to copies by the two configurations. The comparator's inputs swapped fail regulates_tt (8.2 mV), pgood raised at the end of the ramp count fails sequencer_bench (23206 failed checks), and a C1 unit drawn without its top-plate via fails LVS. The S2 driver chain with its taper reversed does not move the model (model_efficiency 62.01% against 62.00% at tt), because the gate energy that vin supplies falls slightly. It delays S2's turn-off by about 0.4 ns instead, and dead_time_21 catches it at ff_hot (0.406 ns against at least 0.5 ns, `signoff sim signoff/railsc.toml clkgen` on the patched copy). doc/design_notes.md gives the analysis.
+
+The whole of `.ci/run` on commit 9644790, with the builds, pytest and both signoff runs, took 1841 s of wall time on 8 cores: 1066 s for the rows of signoff/railsc.toml, 569 s for its planted faults and about 180 s for signoff/railsc_stage.toml. Its total CPU time was not measured. Most of the fault time went to the S2 taper fault, which then named model_efficiency and so reran the model bench at three corners; it now names dead_time_21, which reruns the clock generator bench. A 10 uA regulation run is the longest at about 270 s of CPU, the idle run, with the sequencer on kit transistors, takes about 100 s, a model run about 250 s, and a 200 uA regulation or wake run 70 to 95 s. doc/design_notes.md records how each deck's step cap was chosen.
 
 ## Running it
 
-You need the machine's EDA image (ngspice 45, Verilator, Yosys, Magic, Netgen, KLayout, the sky130A kit under PDK_ROOT) and the tool `signoff`, which judges every row. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+You need the machine's EDA image (ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with its flow under FLOW_HOME, Magic, Netgen, KLayout, the sky130A kit under PDK_ROOT) and the tool `signoff`, which judges every row. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Set up, build and run one whole-circuit transient at tt (wake and regulation at 200 uA), which writes build/main/railsc_tt.png:
 
@@ -94,7 +96,7 @@ Run the tests (pytest, then `signoff run` on each configuration in signoff/):
 
     bash scripts/setup.sh && make check
 
-`make layout` draws the power stage into build/layout/railsc_stage.gds, and `make layout-check` extracts a copy with the substrate cut under every NMOS tap ring and runs LVS on it, so that a ring joined to vss only through the substrate shows as an open. Both are part of `make all`. `make crossings` runs each block's bench at the crossings of the ranges from crossings/railsc_crossings.toml, outside CI, and writes doc/crossings.md.
+`make datasheet` draws the datasheet's curves into doc/ from the run folders of a finished `signoff run signoff/railsc.toml` (build/signoff/railsc/spec). `make layout` draws the power stage into build/layout/railsc_stage.gds, and `make layout-check` extracts a copy with the substrate cut under every NMOS tap ring and runs LVS on it, so that a ring joined to vss only through the substrate shows as an open. Both are part of `make all`. `make crossings` runs each block's bench at the crossings of the ranges from crossings/railsc_crossings.toml, outside CI, and writes doc/crossings.md.
 
 While you design, `signoff sim signoff/railsc.toml BENCH --corner tt --samples 0` runs one bench at one corner. The benches are in bench/, and each prints its CPU time as cpu_s.
 
@@ -110,6 +112,11 @@ While you design, `signoff sim signoff/railsc.toml BENCH --corner tt --samples 0
 | stage | vout at three toggle rates open loop, ro_ohm, egate_pj, cb1_pct and cb2_pct, cout_pf, skew_ps |
 | clkgen | dead12_ns and dead21_ns at the switch gates, skew_ns, toggle_errors, reset_errors, shutdown_na |
 | softstart | tau_us, ref_final_mv |
+| comparator_noise | noise_uv, the input-referred noise estimated by .noise at a frozen mid-integration bias over 1/(2 Tint), with the MOS and resistor shares |
+| sequencer_leakage | leakage_na of the sequencer on kit transistors after pgood, pgood_us |
+| model | efficiency_min_pct from 100 to 400 uA at 1.8 V and agreement_pp with the whole-circuit efficiency deck at 300 uA, from the stage, comparator, clkgen, comparator_noise and sequencer_leakage decks run at the same corner (railsc/model_bench.py) |
+| sequencer | failures of the Verilator testbench and unknown_outputs of the Icarus reset test (scripts/sequencer_bench.sh) |
+| flow | setup_slack_ns, hold_slack_ns and violations of the sequencer routed by the OpenROAD flow on sky130_fd_sc_hd (scripts/flow.sh) |
 
 The whole-circuit benches use the same sources: clk through 100 ohm with 200 ps edges, vref through 10 kohm, en with 1 ns edges, vin through 1 ohm, and the processor profile (a triangular spike every 40 ns with 2 ns rise and 8 ns fall, plus 10% leakage) with 100 pF. The measurements are in the Python package railsc/ (numpy and scipy), run as post scripts on the waveforms that each deck writes in its run folder.
 

@@ -152,13 +152,15 @@ railsc/model.py follows the output-impedance model of the reference thesis (doct
 
 The first form of the mean output, the trip point plus half a toggle's step, read 528 mV at 300 uA and tt against 518.9 mV in the efficiency record, which is about 1.2 points of efficiency. The waveform shows why. A sample falls under the trip point when a processor spike (about 15 mV at 300 uA) carries it across, so the sample before a toggle lies on average half a spike under the trip point. The packet then arrives 9 to 12 ns after the clock edge (comparator, driver, and the flying pair's charge-sharing time constant Rfsl C1 C2/(C1 + C2)), while the load goes on drawing. The mean output is therefore the trip point, less half a spike's drop, plus half a toggle's step, less the droop over that delay, all on the capacitance that holds vout (the stage's output capacitance, the bench's 100 pF and the flying pair in series). The spike terms belong to the processor profile of the benches.
 
-The model's control loss is the comparator's energy per decision at 50 MHz, the clock generator's energy per period (its own supply in bench clkgen, with the extracted stage as its load, 1.34 pJ at tt) and the sequencer's leakage after pgood (bench sequencer_leakage, 5.3 nA at tt). The comparator's offset is the input pair's alone, from the kit's threshold mismatch parameter of pfet_01v8 (5.856 mV um per device, sw_mm_vth0_sky130_fd_pr__pfet_01v8 in the kit's continuous/models_global.spice), 2.80 mV for one sigma. Its noise is an estimate from .noise at a frozen mid-integration bias (bench comparator_noise), 244 to 358 uV rms over the corners, integrated over 1/(2 Tint). The least efficiency takes the trip point 3 sigma either side.
+The model's control loss is the comparator's energy per decision at 50 MHz, the clock generator's energy per period (its own supply in bench clkgen, with the extracted stage as its load, 1.34 pJ at tt) and the sequencer's leakage after pgood (bench sequencer_leakage, 3.5 nA at tt in the CI run on commit 9644790). The comparator's offset is the input pair's alone, from the kit's threshold mismatch parameter of pfet_01v8 (5.856 mV um per device, sw_mm_vth0_sky130_fd_pr__pfet_01v8 in the kit's continuous/models_global.spice), 2.79 mV for one sigma. Its noise is an estimate from .noise at a frozen mid-integration bias (bench comparator_noise), 244 to 358 uV rms over the corners, integrated over 1/(2 Tint). The least efficiency takes the trip point 3 sigma either side.
 
 On the tree committed with the model, `signoff sim signoff/railsc.toml model --corner C` gave an agreement of 0.01, 0.31 and 0.41 points at tt, ss_cold and ff_hot, with the model's mean output within 1.0 mV of the transistors' at 300 uA.
 
 ## Planted fault in the S2 driver
 
-The planted circuit fault that should move the model reverses the taper of the S2 driver chain, in the schematic and the drawn stage together, so that the copy still passes LVS. It is not caught. With the patch, `signoff sim signoff/railsc.toml model` read model_efficiency 62.01% at tt and 63.45% at ss_cold, against 62.00% and 63.45% without it, and the transistors' efficiency at 300 uA moved from 69.35 to 69.41% at tt. The extracted stage bench shows why: the reversed chain's small last stage switches S2's gate more slowly (driver delay 720 against 320 ps, skew 535 against 135 ps at tt), but its gate energy per period falls from 2.39 to 2.29 pJ, because the wide first stage is charged from p2 rather than from vin, and Ro at 25 MHz rises only from 106.6 to 107.2 ohm. The slower edge stays well inside the 1 ns dead time, so no switches overlap. No row of the model can see this slip, and it is kept as a listed miss (railsc:faults:s2_taper in signoff/pending) rather than replaced.
+The planted circuit fault reverses the taper of the S2 driver chain, in the schematic and the drawn stage together, so that the copy still passes LVS. The plan expected it to raise the gate energy that the model reads and pull model_efficiency under 50%. It does not. With the patch, `signoff sim signoff/railsc.toml model` read model_efficiency 62.01% at tt and 63.45% at ss_cold, against 62.00% and 63.45% without it, and the transistors' efficiency at 300 uA moved from 69.35 to 69.41% at tt. The extracted stage bench shows why: the reversed chain's small last stage switches S2's gate more slowly (driver delay 720 against 320 ps, skew 535 against 135 ps at tt), but the gate energy per period that vin supplies falls from 2.39 to 2.29 pJ, because the wide first stage is now charged from p2, while the clock generator's energy, which now includes that first stage's input, rises from 1.34 to 1.42 pJ at tt. Ro at 25 MHz rises only from 106.6 to 107.2 ohm.
+
+What the slip does change is timing. S2 now turns off about 0.4 ns later, which comes out of the dead time from phase 2 off to phase 1 on. `signoff sim signoff/railsc.toml clkgen` on the patched copy read dead21_ns 0.541 ns at tt and 0.406 ns at ff_hot, against 0.98 and 0.78 ns without it, so the dead_time_21 row (0.5 to 1.5 ns) catches the fault at ff_hot, and the fault entry names that row. The model rows do not move because the switches still do not overlap. Of the whole-circuit benches only the efficiency deck inside the model bench was run on the patched copy.
 
 ## Sequencer testbench and flow
 
