@@ -80,9 +80,9 @@ All figures come from `signoff run` inside `.ci/run` on a clean clone of commit 
 
 The rows marked own are the project's, in signoff/railsc.toml, and full_rate_output is the drawn stage's row in signoff/railsc_stage.toml, whose run also requires zero DRC errors and an LVS match. Every row is met except the stretch row efficiency_300u_stretch, which gates nothing, and signoff/pending lists it with the architecture's block budgets that are still missed.
 
-Four planted faults are applied to copies by the two configurations. The comparator's inputs swapped fail regulates_tt (8.2 mV), pgood raised at the end of the ramp count fails sequencer_bench (23206 failed checks), and a C1 unit drawn without its top-plate via fails LVS. The S2 driver chain with its taper reversed does not move the model (model_efficiency 62.01% against 62.00% at tt), because the gate energy that vin supplies falls slightly. It delays S2's turn-off by about 0.4 ns instead, and dead_time_21 catches it at ff_hot (0.406 ns against at least 0.5 ns, `signoff sim signoff/railsc.toml clkgen` on the patched copy). doc/design_notes.md gives the analysis.
+Four planted faults are applied to copies by the two configurations, and each was caught in the CI run on commit 8a60dc0. Swapping the comparator's inputs fails regulates_tt (8.2 mV), pgood raised at the end of the ramp count fails sequencer_bench (23206 failed checks), and a C1 unit drawn without its top-plate via fails LVS. The S2 driver chain with its taper reversed does not move the model (model_efficiency 62.01% against 62.00% at tt), because the gate energy that vin supplies falls slightly. It delays S2's turn-off by about 0.4 ns instead, and dead_time_21 catches it at ff_hot (0.406 ns against at least 0.5 ns). doc/design_notes.md gives the analysis.
 
-The whole of `.ci/run` on commit 9644790, with the builds, pytest and both signoff runs, took 1841 s of wall time on 8 cores: 1066 s for the rows of signoff/railsc.toml, 569 s for its planted faults and about 180 s for signoff/railsc_stage.toml. Its total CPU time was not measured. Most of the fault time went to the S2 taper fault, which then named model_efficiency and so reran the model bench at three corners; it now names dead_time_21, which reruns the clock generator bench. A 10 uA regulation run is the longest at about 270 s of CPU, the idle run, with the sequencer on kit transistors, takes about 100 s, a model run about 250 s, and a 200 uA regulation or wake run 70 to 95 s. doc/design_notes.md records how each deck's step cap was chosen.
+The whole of `.ci/run` on a clean clone of commit 8a60dc0, with the builds, pytest and both signoff runs, took 1436 s of wall time on 8 cores and 8661 s of CPU time (user and system, `/usr/bin/time` around `.ci/run`). Of the wall time, 1104 s went to the rows of signoff/railsc.toml, 143 s to its planted faults and about 170 s to signoff/railsc_stage.toml. It printed the same figures as the run on commit 9644790 and ended SIGNOFF PASS for both configurations. A machine with two cores therefore needs about 75 minutes. A 10 uA regulation run is the longest at about 270 s of CPU, a model run takes about 250 s, the idle run, with the sequencer on kit transistors, about 100 s, and a 200 uA regulation or wake run 70 to 95 s. doc/design_notes.md records how each deck's step cap was chosen.
 
 ## Running it
 

@@ -4,7 +4,7 @@ Railsc converts a 1.7 to 1.9 V supply into a regulated 0.50 V rail for loads of 
 
 The power stage is drawn (569.2 x 458.0 um) and every whole-circuit figure below is simulated with the stage extracted from its layout. The comparator, clock generator and soft-start are schematics with estimated wire loads. The efficiency over the whole load range comes from an output-impedance model whose parameters are simulated on those same netlists at each corner, and the model is checked against the transistors at 300 uA.
 
-Unless a figure names another run, it comes from `signoff run` on signoff/railsc.toml and signoff/railsc_stage.toml inside `.ci/run` on a clean clone of commit 9644790 (2026-12-22, 8 cores). Both runs met every row except the stretch row efficiency_300u_stretch, which gates nothing. The curves are drawn by `make datasheet` (scripts/datasheet_plots.py) from the run folders of that CI run.
+Unless a figure names another run, it comes from `signoff run` on signoff/railsc.toml and signoff/railsc_stage.toml inside `.ci/run` on a clean clone of commit 9644790 (2026-12-22, 8 cores), and the CI run on commit 8a60dc0 printed the same figures. Both runs met every row except the stretch row efficiency_300u_stretch, which gates nothing. The curves are drawn by `make datasheet` (scripts/datasheet_plots.py) from the run folders of that CI run.
 
 ## Operation
 
