@@ -135,7 +135,7 @@ foreach rate 20 40 200
   print vout_t{$rate}_mv ro_t{$rate}_ohm
 
   if $rate eq 20
-    let ro_ohm = (vsupply/3 - mean)/iload_c
+    let ro_ohm = ro_t20_ohm
     print ro_ohm
     let rfast = sqrt(abs(ro_ohm^2 - $rslow^2))
     set rfast = "$&rfast"
