@@ -29,7 +29,7 @@ clk ----->|                                              |---> pgood
 | railsc_seq | rtl/railsc_seq.sv | synchronises en, releases the soft-start, counts the 64-cycle ramp, schedules the pgood checks, raises pgood |
 | railsc | spice/railsc.sp | top level with the sequencer's kit output buffers and the estimated wire loads between blocks |
 
-The stage's layout is 569.2 x 458.0 um (railsc_stage.area_um2 of 260,694 um2 from LVS in `signoff run signoff/railsc_stage.toml`), with C1 and C2 on the left, the decoupling MIM over its PMOS on the right and the switch strip along the lower edge.
+The stage's layout is 569.2 x 458.0 um (railsc_stage.area_um2 of 260,694 um2 from LVS in `signoff run signoff/railsc_stage.toml`, in the CI run on commit 836af2d, extracted layout), with C1 and C2 on the left, the decoupling MIM over its PMOS on the right and the switch strip along the lower edge.
 
 ![Drawn power stage](doc/railsc_stage_layout.png)
 

@@ -8,9 +8,9 @@ Unless a figure names another run, it comes from `signoff run` on signoff/railsc
 
 ## Operation
 
-After en rises, the sequencer synchronises it in three clock cycles and then raises run and ss_release. The reference ramp (100 kohm and 3 pF, a time constant of 0.36 us with the 10 kohm source at tt) lets the comparator pull vout up. After a 64-cycle count (1.28 us), ss_bypass shorts the ramp resistor.
+After en rises, the sequencer synchronises it in three clock cycles and then raises run and ss_release. The reference ramp (100 kohm and 3 pF, a time constant of 0.36 us with the 10 kohm source at tt, from the Blocks table) lets the comparator pull vout up. After a 64-cycle count (1.28 us), ss_bypass shorts the ramp resistor.
 
-From the sixteenth cycle after ss_bypass, one decision in four is a check decision. The sequencer raises check on the falling clock edge before it, and the comparator then switches extra input width onto its inn side, which lowers its threshold by 28 to 35 mV over the corners, to 17.9 mV under the reference at tt. A check cycle always toggles the stage, so the rail loses no packet to it. pgood rises on the falling edge after the first check decision that finds vout above the check threshold, and from then on the sequencer's clock is stopped. en low clears the sequencer at once, holds both phases off and disconnects vref.
+From the sixteenth cycle after ss_bypass, one decision in four is a check decision. The sequencer raises check on the falling clock edge before it, and the comparator then switches extra input width onto its inn side, which lowers its threshold by 28 to 35 mV over the corners, to 17.9 mV under the reference at tt (bench comparator, schematic, on commit 393f951, as in the Blocks table). A check cycle always toggles the stage, so the rail loses no packet to it. pgood rises on the falling edge after the first check decision that finds vout above the check threshold, and from then on the sequencer's clock is stopped. en low clears the sequencer at once, holds both phases off and disconnects vref.
 
 | Event | When |
 |---|---|
@@ -19,7 +19,7 @@ From the sixteenth cycle after ss_bypass, one decision in four is a check decisi
 | first check decision | sixteenth rising edge after ss_bypass (0.32 us later) |
 | pgood rises | falling edge after the first check decision that reads above, 1.65 us after en in bench wake at every corner |
 
-The loop regulates at a threshold about 15 mV above the reference (16.8 mV at tt in bench comparator). The comparator samples 2 ns before each processor spike, near the top of the ripple, so the mean output sits 14 to 33 mV above 0.50 V at 200 uA. At light load each toggle is a charge-sharing step of 20 to 40 mV, which raises the mean.
+The loop regulates at a threshold about 15 mV above the reference (16.8 mV at tt in bench comparator). The comparator samples 2 ns before each processor spike, near the top of the ripple, so the mean output sits 14 to 33 mV above 0.50 V at 200 uA. At light load each toggle is a charge-sharing step, which raises the mean. At 10 uA the rise of vout within 30 ns of a toggle is 10 to 25 mV at 1.7 V and 24 to 50 mV at 1.9 V over the corners, read from the vout_mean records of the CI run on commit 836af2d (extracted stage).
 
 ![Wake at tt and ss_cold, 200 uA](railsc_wake.png)
 
@@ -157,5 +157,5 @@ C1 and C2 are the two 5 x 11 arrays of 30 x 30 um MIM units on the left, each co
 ## Limits of use
 
 - The clock must keep running while en is high. pgood stays high if the clock stops, but the rail then collapses under load, because no decision is made.
-- The reference is expected through a source impedance of about 10 kohm. A much higher impedance slows the ramp and lets the check decisions kick the reference further (up to 20 mV at ff_hot with 100 kohm in bench comparator).
-- At light load the first check after the wake adds one packet, a step of up to about 40 mV, which the load then discharges.
+- The reference is expected through a source impedance of about 10 kohm. A much higher impedance slows the ramp and lets the check decisions kick the reference further (inn falls by up to 19.6 mV at ff_hot when a check starts, with the 100 kohm and 3 pF reference of bench comparator, schematic, on commit ed46fb7, whose comparator differs from today's only in a comment).
+- At light load the first check after the wake adds one packet, a step as large as those under Operation (up to about 50 mV at 1.9 V), which the load then discharges.
