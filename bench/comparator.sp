@@ -2,7 +2,7 @@
 .csparam vhalf = {vdd/2}
 
 * device under test
-Xdut clk run check inp inn req above vin 0 railsc_comparator
+Xdut clk run run check inp inn req above vin 0 railsc_comparator
 
 * check decisions as the sequencer gives them: one clock period in four, moved
 * just after the falling clk edge, through a kit buffer and its wire

@@ -5,7 +5,7 @@ Railsc comparator noise estimate
 .csparam vhalf = {vdd/2}
 
 * device under test
-Xdut clk run check inp inn req above vin 0 railsc_comparator
+Xdut clk run run check inp inn req above vin 0 railsc_comparator
 
 * supply, clock and controls
 Vvin vin 0 {vdd}

@@ -14,7 +14,7 @@ Xbuf_pgood pgood_q vss vss vin vin pgood sky130_fd_sc_hd__buf_2
 
 * analog blocks
 Xsoftstart vref ref ss_release ss_bypass vin vss railsc_softstart
-Xcomparator clk run check vout ref req above vin vss railsc_comparator
+Xcomparator clk run run check vout ref req above vin vss railsc_comparator
 Xclkgen req run p1 p2 vin vss railsc_clkgen
 Xstage p1 p2 vout vin vss railsc_stage
 

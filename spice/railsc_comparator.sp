@@ -1,11 +1,11 @@
 * Railsc clocked comparator
-.subckt railsc_comparator clk run check inp inn req above vin vss
+.subckt railsc_comparator clk run decide check inp inn req above vin vss
 
-* Gate the clock with run
+* Gate the clock with decide, which is run in every cycle but the skipped ones of light-load mode
 XMG1 reset clk gate1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, sized for the tail gate load
-XMG2 gate1 run vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, sized for the tail gate load
+XMG2 gate1 decide vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, sized for the tail gate load
 XMG3 reset clk vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the rising edge only ends a decision
-XMG4 reset run vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMG4 reset decide vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * Derive the evaluate phase and the delayed latch reset
 * The latch reset rises through a weak pull-up, so the latch is cleared only after the tail
