@@ -90,6 +90,9 @@ proc mos {cell kind wf l nf up gate} {
     set straps [list upper $upper lower $lower]
     if {$up eq "all"} { set straps [list upper $upper] }
     set boxes {}
+
+    # Wide straps, over 3 um each way, need 0.28 um between them (met2.3b)
+    set split [expr {$hw > 3.2 && $nf * $pitch + 0.36 > 3.0 ? 0.14 : 0.1}]
     foreach {name cols} $straps {
         if {$up eq "all"} {
             # Decoupling fingers: many straps over the full height
@@ -98,9 +101,9 @@ proc mos {cell kind wf l nf up gate} {
                 lappend levels [list $y [expr {$y + 1.2}]]
             }
         } elseif {$name eq "upper"} {
-            set levels [list [list 0.1 [expr {$hw - 0.1}]]]
+            set levels [list [list $split [expr {$hw - 0.1}]]]
         } else {
-            set levels [list [list [expr {0.1 - $hw}] -0.1]]
+            set levels [list [list [expr {0.1 - $hw}] -$split]]
         }
         foreach level $levels {
             lassign $level y0 y1
@@ -160,11 +163,16 @@ proc device {name kind wf l nf up gate} {
     dict set ::cells $name kind $kind
     dict set ::cells $name cell $cell
 }
-device s1 pfet 3.88 0.15 16 odd e
-device s2 pfet 3.83 0.15 48 odd e
-device s3 nfet 4.0 0.15 8 odd e
-device s4 nfet 3.5 0.15 12 odd e
-device s5 nfet 3.25 0.15 8 odd e
+
+# Switches in fingers of 6.5 to 8 um, since every finger adds a poly contact
+# and gate row length to its gate net
+device s1 pfet 7.76 0.15 8 odd e
+device s2 pfet 7.66 0.15 24 odd e
+device s3 nfet 8.0 0.15 4 odd e
+device s4 nfet 7.0 0.15 6 odd e
+device s5 nfet 6.5 0.15 4 odd e
+
+# Driver devices
 foreach {name kind wf nf} {
     n12 nfet 1.2 1   p20 pfet 2.0 1
     d1n2 nfet 2.25 1 d1p2 pfet 3.65 1  d1n3 nfet 3.1 1  d1p3 pfet 3.88 2

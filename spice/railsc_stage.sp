@@ -1,45 +1,49 @@
 * Railsc Dickson power stage
 .subckt railsc_stage p1 p2 vout vin vss
 
+* Switch fingers of 6.5 to 8 um, as drawn, keep the gate rows and poly contacts
+* on g1..g7 short. Drain and source areas are the drawn device's, shared evenly
+* between the instances.
+
 * S1 vin to t1, phase 1
 * 62 um for about 54 ohm at tt. L can be minimum because the off NMOS S3, in
 * series on the path to vout, holds the shutdown leakage of that path to a few nA.
-XS1a t1 g1 vin vin sky130_fd_pr__pfet_01v8 w=31 l=0.15 nf=8 ad=4.495 as=5.619 pd=33.32 ps=41.65
-XS1b t1 g1 vin vin sky130_fd_pr__pfet_01v8 w=31 l=0.15 nf=8 ad=4.495 as=5.619 pd=33.32 ps=41.65
+XS1a t1 g1 vin vin sky130_fd_pr__pfet_01v8 w=31 l=0.15 nf=4 ad=4.495 as=5.619 pd=32.16 ps=40.2
+XS1b t1 g1 vin vin sky130_fd_pr__pfet_01v8 w=31 l=0.15 nf=4 ad=4.495 as=5.619 pd=32.16 ps=40.2
 
 * S2 t1 to t2, phase 2
 * 184 um for about 50 ohm at tt. Both ends sit near 1.1 V with the body at vin,
 * so this is the weakest switch per um and gets the largest share of gate charge.
-XS2a t1 g2 t2 vin sky130_fd_pr__pfet_01v8 w=46 l=0.15 nf=12 ad=6.67 as=7.782 pd=49.48 ps=57.73
-XS2b t1 g2 t2 vin sky130_fd_pr__pfet_01v8 w=46 l=0.15 nf=12 ad=6.67 as=7.782 pd=49.48 ps=57.73
-XS2c t1 g2 t2 vin sky130_fd_pr__pfet_01v8 w=46 l=0.15 nf=12 ad=6.67 as=7.782 pd=49.48 ps=57.73
-XS2d t1 g2 t2 vin sky130_fd_pr__pfet_01v8 w=46 l=0.15 nf=12 ad=6.67 as=7.782 pd=49.48 ps=57.73
+XS2a t1 g2 t2 vin sky130_fd_pr__pfet_01v8 w=46 l=0.15 nf=6 ad=6.67 as=7.226 pd=47.74 ps=51.72
+XS2b t1 g2 t2 vin sky130_fd_pr__pfet_01v8 w=46 l=0.15 nf=6 ad=6.67 as=7.226 pd=47.74 ps=51.72
+XS2c t1 g2 t2 vin sky130_fd_pr__pfet_01v8 w=46 l=0.15 nf=6 ad=6.67 as=7.226 pd=47.74 ps=51.72
+XS2d t1 g2 t2 vin sky130_fd_pr__pfet_01v8 w=46 l=0.15 nf=6 ad=6.67 as=7.226 pd=47.74 ps=51.72
 
 * S3 t2 to vout, phase 1, deep n-well
 * 32 um for about 41 ohm at tt. The p-well is tied to vout and the deep n-well
 * to vin, and both well junctions are left out because they join static nodes.
-XS3a t2 g3 vout vout sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XS3b t2 g3 vout vout sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XS3a t2 g3 vout vout sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=3.48 pd=16.58 ps=24.87
+XS3b t2 g3 vout vout sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=3.48 pd=16.58 ps=24.87
 
 * S4 b1 to vout, phase 1
 * 42 um for about 38 ohm at tt, drains on b1 to keep its junction small
-XS4a b1 g4 vout vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=6 ad=3.045 as=4.06 pd=22.74 ps=30.32
-XS4b b1 g4 vout vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=6 ad=3.045 as=4.06 pd=22.74 ps=30.32
+XS4a b1 g4 vout vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=3 ad=3.045 as=4.06 pd=21.87 ps=29.16
+XS4b b1 g4 vout vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=3 ad=3.045 as=4.06 pd=21.87 ps=29.16
 
 * S5 b1 to vss, phase 2
 * 26 um for about 29 ohm at tt, full gate drive
-XS5a b1 g5 vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=4 ad=1.885 as=2.827 pd=14.16 ps=21.24
-XS5b b1 g5 vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=4 ad=1.885 as=2.827 pd=14.16 ps=21.24
+XS5a b1 g5 vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=2 ad=1.885 as=2.827 pd=13.58 ps=20.37
+XS5b b1 g5 vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=2 ad=1.885 as=2.827 pd=13.58 ps=20.37
 
 * S6 b2 to vss, phase 1
 * 26 um, as S5
-XS6a b2 g6 vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=4 ad=1.885 as=2.827 pd=14.16 ps=21.24
-XS6b b2 g6 vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=4 ad=1.885 as=2.827 pd=14.16 ps=21.24
+XS6a b2 g6 vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=2 ad=1.885 as=2.827 pd=13.58 ps=20.37
+XS6b b2 g6 vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=2 ad=1.885 as=2.827 pd=13.58 ps=20.37
 
 * S7 b2 to vout, phase 2
 * 42 um, as S4
-XS7a b2 g7 vout vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=6 ad=3.045 as=4.06 pd=22.74 ps=30.32
-XS7b b2 g7 vout vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=6 ad=3.045 as=4.06 pd=22.74 ps=30.32
+XS7a b2 g7 vout vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=3 ad=3.045 as=4.06 pd=21.87 ps=29.16
+XS7b b2 g7 vout vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=3 ad=3.045 as=4.06 pd=21.87 ps=29.16
 
 * Drivers. Every chain starts with the same 1.2/2 um inverter (about 5 fF on p1
 * or p2), and its last stage drives 5 (PMOS switches) or 6.5 (NMOS switches)
