@@ -290,8 +290,8 @@ proc group {switch x ys stages up down ringnet input {deep 0}} {
         set nwide [expr {max($nwide, 2 * [dict get $cells $n rx] + 1.6)}]
         set pwide [expr {max($pwide, 2 * [dict get $cells $p rx] + 1.6)}]
     }
-    set xc [expr {$xvss + $nwide + 1.6}]
-    set xvin [expr {$xc + 1.6 + $pwide}]
+    set xc [expr {$xvss + $nwide + 0.9}]
+    set xvin [expr {$xc + 0.9 + $pwide}]
 
     # Row heights, last stage first
     set count [expr {[llength $stages] / 2}]
@@ -338,8 +338,8 @@ proc group {switch x ys stages up down ringnet input {deep 0}} {
         set gx1 [expr {$xp + [dict get $gp xbar]}]
         rect m1 $gx0 [expr {$y - 0.5}] $gx1 [expr {$y - 0.1}]
 
-        # Drains joined across the gap
-        set top [expr {min([dict get $gn hw], [dict get $gp hw]) - 0.1}]
+        # Drains joined across the gap, on a strap no taller than 0.6 um
+        set top [expr {min([dict get $gn hw], [dict get $gp hw], 0.7) - 0.1}]
         lassign [strap $gn upper $xn $y] a0 b0 a1 b1
         lassign [strap $gp upper $xp $y] c0 d0 c1 d1
         rect m2 $a0 [expr {$y + 0.1}] $c1 [expr {$y + $top}]
