@@ -22,7 +22,7 @@ Rrun run_src run 100
 * output rail stand-in on inp: a falling ramp plus a step source that the control block sets
 Vbase inp_src 0 0.5
 Vstep inp_step inp_src 0
-Vramp inp_ramp inp_step pwl(0 32m 300n 32m 5u -85.5m)
+Vramp inp_ramp inp_step pwl(0 32m 300n 32m 6u -110.5m)
 Rinp inp_ramp inp 10
 Cinp inp 0 100p
 
@@ -38,9 +38,21 @@ Cabove above 0 3f
 .control
 save v(clk) v(req) v(above) v(inp) v(inn) i(Vvin)
 
+* save the drain currents of the PMOS whose sources sit on vin, by group
+* clock: clock gate pull-ups and the eval and latch reset inverters. tail: recharge of ctail
+* and ctailcheck, which replaces the charge that the pair drew into common and the integration
+* and latch nodes. logic: output, request, force and hold gates and the check controls. The
+* other PMOS reach vin only through their wells, or have every pin on vin (F1 to F7).
+set clockgroup = ( xmg3 xmg4 xme2 xme4 )
+set tailgroup = ( xmt1 xmt4 )
+set logicgroup = ( xmq2 xmq4 xmq6 xmq8 xmh5 xmh7 xmh8 xmp5 xmk2 xms4 xms5 )
+foreach device $clockgroup $tailgroup $logicgroup
+  save @m.xdut.{$device}.msky130_fd_pr__pfet_01v8[id] @m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds]
+end
+
 * ramp inp down by 0.5 mV per clock period until the first decision below the threshold
 stop when time > 300n when v(above) < $&vhalf
-tran 50p 5u
+tran 50p 6u
 delete all
 let tflip = 0
 meas tran tflip when v(above)=$&vhalf fall=1 td=300n > /dev/null
@@ -70,8 +82,20 @@ let threshold = (dlast + dfirst) / 2
 let trip = (slast + sfirst) / 2
 
 * step inp around the trip point, one value per clock edge, set in each low phase
-compose offsets values 20m (-20m) 20m (-1m) 1m (-5m) 5m (-5m) 5m (-5m) 5m (-5m) 5m (-5m) 5m
-let count = length(offsets)
+compose alternating values 20m (-20m) 20m (-1m) 1m (-5m) 5m (-5m) 5m (-5m) 5m (-5m) 5m (-5m) 5m
+compose runs values 15m 15m 15m 15m 15m 15m 15m 15m 40m 40m 40m 40m 40m 40m (-20m) (-20m) (-20m) (-20m) (-20m) (-20m)
+let first = length(alternating)
+let count = first + length(runs)
+let offsets = vector(count)
+let index = 0
+while index < count
+  if index < first
+    let offsets[index] = alternating[index]
+  else
+    let offsets[index] = runs[index - first]
+  end
+  let index = index + 1
+end
 let index = 0
 while index < count
   let edge = tedge + 20n * (index + 1)
@@ -106,6 +130,43 @@ if charge >= 0
   echo "no supply charge read"
   quit 1
 end
+
+* read the energy of the last five decisions of each run
+let abovestart = tedge + 20n * (first + 4) - 2n
+let abovewidestart = tedge + 20n * (first + 10) - 2n
+let belowstart = tedge + 20n * (first + 16) - 2n
+let aboveend = abovestart + 100n
+let abovewideend = abovewidestart + 100n
+let belowend = belowstart + 100n
+let chargeabove = 1
+let chargewide = 1
+let chargebelow = 1
+meas tran chargeabove integ i(Vvin) from=$&abovestart to=$&aboveend > /dev/null
+meas tran chargewide integ i(Vvin) from=$&abovewidestart to=$&abovewideend > /dev/null
+meas tran chargebelow integ i(Vvin) from=$&belowstart to=$&belowend > /dev/null
+
+* split the charge of the decisions 15 mV above among the groups
+* ngspice gives a kit MOS's id at whichever pin is its drain at the time, so the sign of
+* vds turns it into the current that the source pin, on vin, draws. Over whole periods the
+* displacement currents cancel, and the channel currents add up to i(Vvin).
+let clockcurrent = 0 * time
+let tailcurrent = 0 * time
+let logiccurrent = 0 * time
+foreach device $clockgroup
+  let clockcurrent = clockcurrent + @m.xdut.{$device}.msky130_fd_pr__pfet_01v8[id] * ((@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds] gt 0) - (@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds] lt 0))
+end
+foreach device $tailgroup
+  let tailcurrent = tailcurrent + @m.xdut.{$device}.msky130_fd_pr__pfet_01v8[id] * ((@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds] gt 0) - (@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds] lt 0))
+end
+foreach device $logicgroup
+  let logiccurrent = logiccurrent + @m.xdut.{$device}.msky130_fd_pr__pfet_01v8[id] * ((@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds] gt 0) - (@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds] lt 0))
+end
+let chargeclock = 1
+let chargetail = 1
+let chargelogic = 1
+meas tran chargeclock integ clockcurrent from=$&abovestart to=$&aboveend > /dev/null
+meas tran chargetail integ tailcurrent from=$&abovestart to=$&aboveend > /dev/null
+meas tran chargelogic integ logiccurrent from=$&abovestart to=$&aboveend > /dev/null
 
 * start the check decisions while the check train is low
 let checkstart = 80n * (floor((tend - 5n) / 80n) + 1) + 5n
@@ -243,6 +304,32 @@ if checkfound > 0
   end
 else
   echo "the check threshold search found no flip"
+end
+
+* report the energy of runs of like decisions and its split
+if chargeabove < 0 and chargewide < 0 and chargebelow < 0
+  let energy_above_fj = -chargeabove * $&vhalf * 2 / 5 * 1e15
+  let energy_above_40mv_fj = -chargewide * $&vhalf * 2 / 5 * 1e15
+  let energy_below_fj = -chargebelow * $&vhalf * 2 / 5 * 1e15
+  echo "energy_above_fj = $&energy_above_fj"
+  echo "energy_above_40mv_fj = $&energy_above_40mv_fj"
+  echo "energy_below_fj = $&energy_below_fj"
+  if chargeclock < 0.5 and chargetail < 0.5 and chargelogic < 0.5
+    let energy_clock_fj = chargeclock * $&vhalf * 2 / 5 * 1e15
+    let energy_tail_fj = chargetail * $&vhalf * 2 / 5 * 1e15
+    let energy_logic_fj = chargelogic * $&vhalf * 2 / 5 * 1e15
+    let energy_other_fj = energy_above_fj - energy_clock_fj - energy_tail_fj - energy_logic_fj
+    echo "energy_clock_fj = $&energy_clock_fj"
+    echo "energy_tail_fj = $&energy_tail_fj"
+    echo "energy_logic_fj = $&energy_logic_fj"
+    if abs(energy_other_fj) > 0.02 * energy_above_fj
+      echo "energy_other_fj = $&energy_other_fj"
+    end
+  else
+    echo "the energy split was not read"
+  end
+else
+  echo "the energy of a run of decisions was not read"
 end
 shell $ROOT/scripts/cpu_seconds $$
 .endc

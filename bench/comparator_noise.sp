@@ -126,9 +126,9 @@ setplot previous
 set pfets = ( xmg3 xmg4 xme2 xme4 xmt1 xmt2 xmt3 xmt4 xma1 xma2 xma3 xma4 xma5 xma6 )
 set pfets = ( $pfets xmb1 xmb2 xmb3 xmb4 xmd1 xmd2 xmc1 xmc2 xmc3 xmc4 xmc5 xmc6 xmc7 )
 set pfets = ( $pfets xms1 xms2 xms3 xms4 xms5 xmf1 xmf2 xmf3 xmf4 xmf5 xmf6 xmf7 xmk2 )
-set pfets = ( $pfets xml1 xml2 xmq2 xmq4 xmq6 xmq8 xmp3 xmp4 xmh3 xmh4 xmh8 xmh9 xmh10 )
-set nfets = ( xmg1 xmg2 xme1 xme3 xmk1 xml3 xml4 xmr1 xmr2 xmr3 xmq1 xmq3 xmq5 xmq7 )
-set nfets = ( $nfets xmp1 xmp2 xmh1 xmh2 xmh5 xmh6 xmh7 )
+set pfets = ( $pfets xml1 xml2 xmq2 xmq4 xmq6 xmq8 xmp2 xmp5 xmh5 xmh6 xmh7 xmh8 )
+set nfets = ( xmg1 xmg2 xme1 xme3 xme5 xmk1 xml3 xml4 xmr1 xmr2 xmr3 xmq1 xmq3 xmq5 xmq7 )
+set nfets = ( $nfets xmp1 xmp3 xmp4 xmh1 xmh2 xmh3 xmh4 )
 let mos = 0 * frequency
 let poly = 0 * frequency
 let negative = 0

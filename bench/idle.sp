@@ -15,7 +15,7 @@ Railsc idle current bench
 Venable en 0 pwl(0 0 100n 0 101n {vdd})
 Xdut vin 0 vout vref clk en pgood railsc
 
-.save v(vout) v(vin) v(pgood) v(xdut.p1) i(Vsupply)
+.save v(vout) v(vin) v(pgood) v(xdut.xcore.p1) v(xdut.xcore.light) i(Vsupply)
 * Integrate with gear, since the trapezoidal rule at 500 ps lets a ramp_count
 * flop of the kit-cell sequencer take its D input from after the clock edge
 .option method=gear
@@ -23,11 +23,12 @@ Xdut vin 0 vout vref clk en pgood railsc
 
 .control
 run
-let p1 = v(xdut.p1)
+let p1 = v(xdut.xcore.p1)
+let light = v(xdut.xcore.light)
 let iin = -i(vsupply)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt vout p1 vin iin pgood
+wrdata waves.txt vout p1 vin iin pgood light
 shell $ROOT/scripts/cpu_seconds $$
 .endc
 .end

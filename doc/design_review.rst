@@ -174,3 +174,103 @@ changed the sequencer, the comparator, the measurements and the CI plan.
      - measurement error near a limit
      - As R9.
      - As R9.
+
+Review of the drawn stage, the model and the light-load plan
+------------------------------------------------------------
+
+The plan for the light-load mode and the drawn blocks was reviewed against
+the landed circuit before either was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - Efficiency at 10 uA, tt, 1.8 V. The model booked every decision at
+       the energy of a 20 mV decision, 50 million a second, while a decision
+       that reads above by a wide margin costs less, so its light-load curve
+       (25% at 10 uA) was not the transistors' (29.4%), and nothing compared
+       them there.
+     - model wrong at light load
+     - The comparator bench measures the energy of a decision that reads
+       above at the light-load overdrive and of a request, the light-load
+       bench measures the mode's energy, engagement and interval, and the
+       model counts decisions a second from the share of time at each rate.
+     - Row model_agreement_10u (bench ``model`` at tt, the whole circuit at
+       10 uA against the model); ``test_decision_rate_*`` and
+       ``test_control_power_*`` in tests/test_model.py.
+   * - R19
+     - efficiency_10u and idle_current_light with the light-load mode. The
+       first budget booked 0.7 uW for toggles where the transistors show
+       1.3 uW, and left out the comparator's clock pins, whose 15 fF would
+       cost vin 49 fJ a decision if the divider drove them.
+     - false budget
+     - The clock pins stay on the pad clock, and the divided enable
+       (decide) gates the run side of the comparator's clock gate. The
+       comparator's budget is 150 fJ from vin for a decision that reads
+       above. The datasheet gives the clk pin's capacitance.
+     - Bench ``comparator`` (``energy_above_fj`` with the clock from a pad
+       source through 100 ohm), bench ``lightload`` (``energy_fj`` with the
+       comparator's clock gate as its load), rows efficiency_10u and
+       idle_current_light; bench ``efficiency`` prints ``clk_pin_ff``.
+   * - R20
+     - LVS of the drawn comparator. The pair and its dummies have their body
+       on common, the check fingers on xsource and the parked dummies on vin.
+       Interleaved in one row they fall into one n-well, which either fails
+       LVS or, tied to vin, slows the check decision at ss_cold past the
+       falling clock edge.
+     - breaks LVS, or pgood fails at ss_cold
+     - One n-well per body net, at least 1.27 um apart, as the plan for the
+       drawn comparator gives it.
+     - Not built yet: the comparator is still a schematic, and its drawing
+       stands in signoff/pending (layout:comparator) with its LVS in its own
+       configuration of kind analog.
+   * - R21
+     - pgood at ss_cold, 400 uA, 1.7 V with the comparator drawn. Long
+       integration nodes add 3 to 5 fF to nodes of about 20 fF, so the check
+       decision slows past the falling edge where pgood samples above.
+     - pgood fails at ss_cold
+     - xp and xn span only the pair's group, and the drawn comparator's own
+       row holds the check clock-to-above under 9.5 ns at ss_cold.
+     - Today bench ``comparator`` (``tcheck_20mv_ns`` at ss_cold) and rows
+       pgood_in_regulation and flow_setup_slack on the schematic; the drawn
+       comparator's row stands in signoff/pending (layout:comparator).
+   * - R22
+     - CI time with the light-load rows. Efficiency decks of 14, 9 and 6 us,
+       the idle row, and the agreement at 10 and 30 uA at every corner add
+       1,300 to 2,400 CPU seconds.
+     - false budget
+     - Each light-load efficiency deck stops at the first toggle into phase 1
+       at least 1.3 us after its window opens, with the stored energy
+       corrected; the agreement at 10 uA runs at tt only; the idle row shares
+       the idle deck.
+     - ``cpu_s`` of every run; the total CPU time of ``.ci/run`` in the
+       README.
+   * - R23
+     - Load step with the light-load mode on. A fixed step time falls at a
+       different phase of the divided clock at each corner, so the bench can
+       miss a step just after a slow decision. A mode that engaged after
+       fewer than five decisions would also engage at 400 uA between packets.
+     - undershoot may read low; the mean at 400 uA may fall
+     - The mode engages after eight decisions in a row that request nothing.
+       Bench ``loadstep`` waits for the divided enable and puts the step on
+       the falling clock edge after that slow decision, and prints the
+       interval in force (``interval_ns``) and the time from the decision to
+       the step (``step_after_decision_ns``).
+     - Rows undershoot and loop_settles at every corner; row light_engage
+       (bench ``lightload``, eight decisions at every corner); row vout_mean
+       at 400 uA and 1.7 V.
+   * - R24
+     - Planted faults. The reversed S2 taper moved model_efficiency by 0.01
+       point and is caught by dead_time_21 instead, so no circuit fault moved
+       a figure of the model.
+     - a requirement of the specification unmet
+     - A slip in the light-load block that leaves the decision rate at the
+       full clock, planted as a patch.
+     - Fault mode_stuck in signoff/railsc.toml, caught by row
+       model_efficiency_10u.

@@ -215,6 +215,32 @@ def first_rise(time, signal, level, after):
     return float(rises[0]) if rises.size else None
 
 
+def pin_capacitance(time, current, start, stop, period, swing):
+    """Charge drawn into a clock pin per period over its swing.
+
+        C = integral of max(i, 0) from start to stop / (N swing)
+
+    N is the window's length in clock periods, rounded, and must be at least one.
+    """
+    time, current = _check(time, current)
+    periods = round((stop - start) / period)
+    if periods < 1:
+        raise WaveError(f"the window of {1e9 * (stop - start):.4g} ns holds no whole {1e9 * period:.3g} ns clock period")
+    if not swing > 0:
+        raise WaveError(f"the clock swing of {swing:.4g} V must be positive")
+    charge = (stop - start) * average(time, np.maximum(current, 0.0), start, stop)
+    return charge / (periods * swing)
+
+
+def held_high(time, signal, start, level):
+    """Whether signal stays above level from start to the end of the record."""
+    time, signal = _check(time, signal)
+    if not time[0] <= start < time[-1]:
+        raise WaveError(f"{start:.4g} s lies outside the record")
+    after = signal[time >= start]
+    return bool(np.interp(start, time, signal) > level and np.all(after > level))
+
+
 def least_after(time, signal, start):
     """Least value of signal from start to the end of the record."""
     time, signal = _check(time, signal)

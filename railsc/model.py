@@ -44,8 +44,13 @@ class Parameters:
     threshold: float      # comparator trip point above the reference (V)
     offset_sigma: float   # untrimmed input offset, one sigma (V)
     noise_sigma: float    # input-referred noise, rms (V)
-    ecomparator: float    # energy a decision (J)
+    eabove: float         # comparator energy of a decision that reads above (J)
+    erequest: float       # comparator energy of a decision that requests a toggle (J)
     eclkgen: float        # clock generator energy a period (J)
+    emode: float          # divider and mode logic energy a clock cycle, light-load mode (J)
+    emode_full: float     # the same at the full decision rate (J)
+    engage: float         # decisions in a row that read above before the mode engages
+    divide: float         # clock periods between decisions in light-load mode
     psequencer: float     # sequencer leakage (W)
     delay: float          # clock edge to the middle of the packet (s)
 
@@ -59,6 +64,9 @@ class Parameters:
         for name in ("vin", "vref", "c1", "c2", "cout", "kc", "rfsl"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"parameter {name} must be positive")
+        for name in ("engage", "divide"):
+            if getattr(self, name) < 1:
+                raise ModelError(f"parameter {name} must be at least one clock period")
 
     @property
     def ctot(self):
@@ -151,6 +159,43 @@ def mean_output(params, iload, ripple, offset=0.0):
     return trip - spike / 2 + ripple / 2 - late
 
 
+# Light-load mode
+
+def decision_rate(params, frequency):
+    """Decisions a second, and the share of time at the full rate.
+
+    Each toggle (two a period) follows a request, after which the comparator
+    decides on every clock edge for engage periods and then on one edge in
+    divide, until the next request:
+
+        T = 1 / (2 f),  Tfull = engage / fclk
+        decisions a toggle = engage + (T - Tfull) fclk / divide   when T > Tfull
+        rate = 2 f x decisions a toggle, share = Tfull / T
+
+    With T at most Tfull the mode never engages and the rate is fclk.
+    """
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise ModelError(f"switching frequency must be positive: {frequency!r}")
+    interval = 1 / (2 * frequency)
+    full = params.engage / CLOCK_HZ
+    if interval <= full:
+        return CLOCK_HZ, 1.0
+    decisions = params.engage + (interval - full) * CLOCK_HZ / params.divide
+    return decisions / interval, full / interval
+
+
+def control_power(params, frequency):
+    """Comparator, clock generator, divider and sequencer power (W).
+
+    Every toggle costs one request, every other decision reads above.
+    """
+    rate, share = decision_rate(params, frequency)
+    requests = min(2 * frequency, rate)
+    comparator = requests * params.erequest + (rate - requests) * params.eabove
+    mode = CLOCK_HZ * (share * params.emode_full + (1 - share) * params.emode)
+    return comparator + mode + params.eclkgen * frequency + params.psequencer
+
+
 def losses(params, iload, vout, frequency):
     """Loss terms (W): the drop across Ro split by its limits, and the extrinsic ones."""
     rssl = slow_limit(params.kc, params.ctot, frequency)
@@ -161,7 +206,7 @@ def losses(params, iload, vout, frequency):
         "conduction": drop * (params.rfsl / ro) ** 2,
         "bottom_plate": (params.cb1 + params.cb2) * vout * params.vnl * frequency,
         "gate": params.egate * frequency,
-        "control": params.ecomparator * CLOCK_HZ + params.eclkgen * frequency + params.psequencer,
+        "control": control_power(params, frequency),
     }
 
 

@@ -15,7 +15,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LOADS = [100e-6, 150e-6, 200e-6, 250e-6, 300e-6, 350e-6, 400e-6]
 COMPARED_LOAD = 300e-6
-CURVE_LOADS = [10e-6, 20e-6, 50e-6] + LOADS
+LIGHT_LOAD = 10e-6
+LIGHT_CORNER = "tt"
+CURVE_LOADS = [10e-6, 15e-6, 20e-6, 30e-6, 50e-6, 70e-6] + LOADS
 
 # Bench conditions of the stage deck and the whole-circuit decks
 STAGE_LOAD = 300e-6
@@ -37,8 +39,9 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][
 REQUIRED = {
     "stage": ("c1_pf", "c2_pf", "cb1_pct", "cb2_pct", "cout_pf", "egate_pj", "ro_t20_ohm", "ro_t200_ohm",
               "delay_max_ps"),
-    "comparator": ("threshold_mv", "energy_fj", "tclk_req_20mv_ns"),
+    "comparator": ("threshold_mv", "energy_above_fj", "energy_below_fj", "tclk_req_20mv_ns"),
     "clkgen": ("energy_pj",),
+    "lightload": ("energy_fj", "energy_full_fj", "engage_decisions", "interval_ns"),
     "comparator_noise": ("noise_uv",),
     "sequencer_leakage": ("leakage_na",),
 }
@@ -66,8 +69,14 @@ def kit_cells(netlist_texts, library_text):
     return "\n".join(blocks) + "\n"
 
 
-def deck_text(bench, header, netlist, cells):
+def deck_text(bench, header, netlist, cells, load=None):
+    """The bench's deck under the corner's header, with its load set when one is given."""
     lines = (ROOT / "bench" / f"{bench}.sp").read_text().splitlines()
+    if load is not None:
+        settings = [index for index, line in enumerate(lines) if line.startswith(".param iload=")]
+        if len(settings) != 1:
+            raise BenchError(f"bench/{bench}.sp sets iload on {len(settings)} lines, not one")
+        lines[settings[0]] = f".param iload={load:.6g}"
     body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n.include {cells}\n{body}\n"
 
@@ -81,11 +90,11 @@ def read_figures(text):
     return figures
 
 
-def simulate(bench, folder, header, netlist, cells):
+def simulate(bench, folder, header, netlist, cells, load=None):
     """Run one deck in its own folder and return the figures that it printed."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(deck_text(bench, header, netlist, cells))
+    (folder / "run.sp").write_text(deck_text(bench, header, netlist, cells, load))
     log(f"running {bench}")
     with open(folder / "run.log", "w") as output:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
@@ -104,7 +113,7 @@ def simulate(bench, folder, header, netlist, cells):
     return figures
 
 
-def parameters(vin, stage, comparator, clkgen, noise, sequencer, coefficient):
+def parameters(vin, stage, comparator, clkgen, mode, noise, sequencer, coefficient):
     """Model parameters from the block figures."""
     c1, c2 = 1e-12 * stage["c1_pf"], 1e-12 * stage["c2_pf"]
     kc, rfsl = model.fit_limits(c1 + c2, (1 / (2 * TOGGLE_FAST), stage["ro_t20_ohm"]),
@@ -129,16 +138,21 @@ def parameters(vin, stage, comparator, clkgen, noise, sequencer, coefficient):
         threshold=1e-3 * comparator["threshold_mv"],
         offset_sigma=model.pair_offset_sigma(coefficient),
         noise_sigma=1e-6 * noise["noise_uv"],
-        ecomparator=1e-15 * comparator["energy_fj"],
+        eabove=1e-15 * comparator["energy_above_fj"],
+        erequest=1e-15 * comparator["energy_below_fj"],
         eclkgen=1e-12 * clkgen["energy_pj"],
+        emode=1e-15 * mode["energy_fj"],
+        emode_full=1e-15 * mode["energy_full_fj"],
+        engage=mode["engage_decisions"],
+        divide=1e-9 * mode["interval_ns"] * model.CLOCK_HZ,
         psequencer=vin * 1e-9 * sequencer["leakage_na"],
         delay=delay,
     )
 
 
-def transistor_efficiency(folder, header, netlist, cells):
-    """Efficiency of the whole circuit at 300 uA, with the efficiency bench's window."""
-    figures = simulate("efficiency", folder, header, netlist, cells)
+def transistor_efficiency(folder, header, netlist, cells, load):
+    """Efficiency of the whole circuit at one load, with the efficiency bench's window."""
+    figures = simulate("efficiency", folder, header, netlist, cells, load)
     window = argparse.Namespace(settle=2.5e-6, capacitance_vss=post.CAPACITANCE_TO_VSS,
                                 capacitance_vin=post.CAPACITANCE_TO_VIN)
     try:
@@ -176,15 +190,19 @@ def main(argv=None):
 
         # Simulate the blocks
         blocks = {bench: simulate(bench, folder / bench, header, netlist, cells) for bench in REQUIRED}
-        params = parameters(vin, blocks["stage"], blocks["comparator"], blocks["clkgen"],
+        params = parameters(vin, blocks["stage"], blocks["comparator"], blocks["clkgen"], blocks["lightload"],
                             blocks["comparator_noise"], blocks["sequencer_leakage"], coefficient)
 
         # Run the model over the load range and at the compared load
         least = model.least_efficiency(params, LOADS)
         compared = model.operating_point(params, COMPARED_LOAD)
+        light = model.operating_point(params, LIGHT_LOAD)
 
-        # Run the whole circuit at the compared load
-        measured = transistor_efficiency(folder / "efficiency", header, netlist, cells)
+        # Run the whole circuit at the compared load, and at light load at the typical corner
+        measured = transistor_efficiency(folder / "efficiency", header, netlist, cells, COMPARED_LOAD)
+        measured_light = None
+        if corner == LIGHT_CORNER:
+            measured_light = transistor_efficiency(folder / "efficiency_light", header, netlist, cells, LIGHT_LOAD)
     except (OSError, BenchError, model.ModelError) as error:
         log(f"failed at {corner}: {error}")
         return 1
@@ -196,15 +214,23 @@ def main(argv=None):
                      "transistor_efficiency_pct\n")
         for iload in CURVE_LOADS:
             nominal, low, high = (model.operating_point(params, iload, offset) for offset in (0.0, -sigma, sigma))
-            measured_value = measured["efficiency_pct"] if iload == COMPARED_LOAD else ""
+            measured_value = ""
+            if iload == COMPARED_LOAD:
+                measured_value = measured["efficiency_pct"]
+            elif iload == LIGHT_LOAD and measured_light is not None:
+                measured_value = measured_light["efficiency_pct"]
             handle.write(f"{1e6 * iload:.0f},{100 * nominal.efficiency:.4f},{100 * low.efficiency:.4f},"
                          f"{100 * high.efficiency:.4f},{1e3 * nominal.vout:.3f},{1e-6 * nominal.frequency:.4f},"
                          f"{measured_value}\n")
 
     log(f"{corner}: kc {params.kc:.4f} (4/9 for an ideal 3:1 Dickson), Rfsl {params.rfsl:.1f} ohm, "
         f"least efficiency at {1e6 * least.iload:.0f} uA")
-    for name, value in compared.losses.items():
-        log(f"loss at {1e6 * COMPARED_LOAD:.0f} uA, {name}: {1e6 * value:.2f} uW")
+    for point in (compared, light):
+        for name, value in point.losses.items():
+            log(f"loss at {1e6 * point.iload:.0f} uA, {name}: {1e6 * value:.2f} uW")
+    rate, share = model.decision_rate(params, light.frequency)
+    log(f"at {1e6 * LIGHT_LOAD:.0f} uA: {1e-6 * rate:.2f} million decisions a second, "
+        f"{100 * share:.1f}% of the time at the full rate")
     log(f"noise is an estimate from .noise at the comparator's evaluation bias; the offset is the pair's "
         f"alone, from {model.MISMATCH_NAME} = {coefficient:.4g} V um in the kit's {model.MISMATCH_FILE}")
 
@@ -222,7 +248,14 @@ def main(argv=None):
         "rfsl_ohm": params.rfsl,
         "kc": params.kc,
         "least_load_ua": 1e6 * least.iload,
+        "efficiency_10u_pct": 100 * light.efficiency,
+        "vout_10u_mv": 1e3 * light.vout,
+        "decisions_10u_mhz": 1e-6 * rate,
     }
+    if measured_light is not None:
+        figures["agreement_10u_pp"] = abs(100 * light.efficiency - measured_light["efficiency_pct"])
+        figures["transistor_efficiency_10u_pct"] = measured_light["efficiency_pct"]
+        figures["transistor_vout_10u_mv"] = measured_light["vout_mean_mv"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -28,6 +28,9 @@ IDLE_QUIET = 0.1e-6
 CAPACITANCE_TO_VSS = 280e-12
 CAPACITANCE_TO_VIN = 450e-12
 
+# Blocks whose supply current the efficiency deck senses apart
+SUPPLY_SPLIT = ("stage", "clkgen", "comparator", "mode")
+
 
 def phase_level(waves):
     return 0.5 * float(np.mean(waves["vin"]))
@@ -51,12 +54,22 @@ def efficiency(waves, args):
     value = measure.efficiency(time, waves["vin"], waves["iin"], vout, waves["iload"], start, stop, *capacitances)
     stored = measure.stored_energy_change(time, waves["vin"], vout, start, stop, *capacitances)
     mean = measure.average(time, vout, start, stop)
-    return {
+    figures = {
         "efficiency_pct": value,
         "vout_mean_mv": 1e3 * mean,
         "window_us": 1e6 * (stop - start),
         "stored_change_pj": 1e12 * stored,
+        "iin_ua": 1e6 * measure.average(time, waves["iin"], start, stop),
     }
+
+    # Split the input current between the blocks that have their own supply pin
+    for block in SUPPLY_SPLIT:
+        figures[f"iin_{block}_ua"] = 1e6 * measure.average(time, waves[f"iin_{block}"], start, stop)
+
+    # Take the clk pin's capacitance from the charge that each rising edge draws
+    figures["clk_pin_ff"] = 1e15 * measure.pin_capacitance(time, waves["iclk"], start, stop, CLOCK_PERIOD,
+                                                           2 * phase_level(waves))
+    return figures
 
 
 def wake(waves, args):
@@ -105,7 +118,15 @@ def idle(waves, args):
     if cycles == 0:
         print(f"idle: no toggle of p1 after {1e6 * args.settle:.3g} us and vout is not falling, "
               "so iin_ua is taken over whole clock periods", file=sys.stderr)
-    return {"iin_ua": 1e6 * current, "toggle_cycles": cycles}
+    figures = {"iin_ua": 1e6 * current, "toggle_cycles": cycles}
+
+    # Repeat the current as the light-load figure only if the mode held through the window
+    if measure.held_high(time, waves["light"], args.settle, level):
+        figures["iin_light_ua"] = figures["iin_ua"]
+    else:
+        print(f"idle: light-load mode was not engaged through the window from {1e6 * args.settle:.3g} us, "
+              "so iin_light_ua is not printed", file=sys.stderr)
+    return figures
 
 
 def loadstep(waves, args):
@@ -118,10 +139,10 @@ def loadstep(waves, args):
 
 BENCHES = {
     "regulation": (regulation, ("time", "vout", "p1", "vin")),
-    "efficiency": (efficiency, ("time", "vout", "p1", "vin", "iin", "iload")),
+    "efficiency": (efficiency, ("time", "vout", "p1", "vin", "iin", "iload") + tuple(f"iin_{block}" for block in SUPPLY_SPLIT) + ("iclk",)),
     "wake": (wake, ("time", "vout", "vin", "iin", "en", "pgood")),
     "loadstep": (loadstep, ("time", "vout", "p1", "vin", "iload")),
-    "idle": (idle, ("time", "vout", "p1", "vin", "iin", "pgood")),
+    "idle": (idle, ("time", "vout", "p1", "vin", "iin", "pgood", "light")),
 }
 
 

@@ -23,6 +23,7 @@ BENCHES = {
     "clkgen": [],
     "comparator": [],
     "stage": ["--at", "vdd=1.7", "--at", "iload=400e-6"],
+    "lightload": [],
 }
 
 # Block budgets of the architecture and the stage's row, as (least, greatest)
@@ -36,7 +37,7 @@ BUDGETS = {
         "shutdown_na": (None, 300),
     },
     "comparator": {
-        "energy_fj": (None, 250),
+        "energy_above_fj": (None, 150),
         "tdec_1mv_ns": (None, 5),
         "tclk_req_20mv_ns": (None, 1.5),
     },
@@ -47,6 +48,13 @@ BUDGETS = {
         "cb1_pct": (None, 1.2),
         "cb2_pct": (None, 1.2),
         "cout_pf": (500, None),
+    },
+    "lightload": {
+        "engage_decisions": (8, 8),
+        "interval_ns": (79, 81),
+        "wake_skips": (0, 0),
+        "clipped_phases": (0, 0),
+        "energy_fj": (None, 15),
     },
 }
 

@@ -22,7 +22,7 @@ from PIL.PngImagePlugin import PngInfo  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from railsc import measure  # noqa: E402
+from railsc import measure, post  # noqa: E402
 from railsc.post import PGOOD_LIMIT, PGOOD_TAIL  # noqa: E402
 from railsc.waves import WaveError, read_waves  # noqa: E402
 
@@ -33,6 +33,7 @@ WAKE_RUNS = {"tt": "tt_iload_0.0002", "ss_cold": "ss_cold_iload_0.0002"}
 CURVE_COLUMNS = ["iload_ua", "efficiency_pct", "efficiency_low_pct", "efficiency_high_pct", "vout_mv",
                  "frequency_mhz", "transistor_efficiency_pct"]
 EFFICIENCY_LIMIT = (50.0, 100.0, 400.0)
+EFFICIENCY_RUNS = {"tt": (10, 30, 100, 300), "ss_cold": (10,), "ff_hot": (10,)}
 STEP_LOW = 20e-6
 STEP_HIGH = 400e-6
 STEP_BEFORE = 0.5e-6
@@ -93,13 +94,13 @@ def read_curve(path):
         raise PlotError(f"{path} holds fewer than two loads")
     if np.any(np.diff(curve["iload_ua"]) <= 0):
         raise PlotError(f"{path} has loads that do not rise")
-    if len(transistor) != 1:
-        raise PlotError(f"{path} holds {len(transistor)} transistor figures, not one")
+    if not transistor:
+        raise PlotError(f"{path} holds no transistor figure")
     _, start, stop = EFFICIENCY_LIMIT
     if curve["iload_ua"][0] > start or curve["iload_ua"][-1] < stop:
         raise PlotError(f"{path} runs from {curve['iload_ua'][0]:g} to {curve['iload_ua'][-1]:g} uA and does not "
                         f"cover {start:g} to {stop:g} uA")
-    curve["transistor"] = transistor[0]
+    curve["transistor"] = transistor
     return curve
 
 
@@ -133,6 +134,21 @@ def read_model(runs, read):
         if not np.array_equal(curve["iload_ua"], reference):
             raise PlotError(f"the model's loads at {corner} differ from those at {CORNERS[0]}")
     return curves
+
+
+def read_efficiency(runs, read):
+    """Transistor efficiency of the efficiency rows' runs at 1.8 V, recomputed from their records."""
+    points = {}
+    window = argparse.Namespace(settle=2.5e-6, capacitance_vss=post.CAPACITANCE_TO_VSS,
+                                capacitance_vin=post.CAPACITANCE_TO_VIN)
+    for corner, loads in EFFICIENCY_RUNS.items():
+        points[corner] = []
+        for load in loads:
+            path = runs / "efficiency" / f"{corner}_iload_{load * 1e-6:g}_vdd_1.8" / "waves.txt"
+            waves = read_waves(path, required=post.BENCHES["efficiency"][1])
+            points[corner].append((load, post.efficiency(waves, window)["efficiency_pct"]))
+            read.append(path)
+    return points
 
 
 def phase_level(waves):
@@ -194,7 +210,7 @@ def read_loadstep(runs, read):
     return records
 
 
-def plot_efficiency(curves, path):
+def plot_efficiency(curves, points, path):
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     for corner, curve in curves.items():
         color = COLORS[corner]
@@ -202,8 +218,12 @@ def plot_efficiency(curves, path):
         axes.fill_between(load, curve["efficiency_low_pct"], curve["efficiency_high_pct"], color=color, alpha=0.15,
                           linewidth=0)
         axes.plot(load, curve["efficiency_pct"], color=color, lw=1.5, marker=".", label=curve["label"])
-        axes.plot(*curve["transistor"], linestyle="none", marker="D", markersize=7, markerfacecolor=color,
-                  markeredgecolor="black")
+        for point in curve["transistor"]:
+            axes.plot(*point, linestyle="none", marker="D", markersize=7, markerfacecolor=color,
+                      markeredgecolor="black")
+        for point in points[corner]:
+            axes.plot(*point, linestyle="none", marker="s", markersize=6, markerfacecolor="white",
+                      markeredgecolor=color, markeredgewidth=1.5)
 
     limit, start, stop = EFFICIENCY_LIMIT
     axes.hlines(limit, start, stop, colors="black", linestyles="--", lw=1.0)
@@ -212,9 +232,10 @@ def plot_efficiency(curves, path):
     handles, labels = axes.get_legend_handles_labels()
     handles += [Patch(color="gray", alpha=0.3),
                 Line2D([], [], linestyle="none", marker="D", markerfacecolor="white", markeredgecolor="black"),
+                Line2D([], [], linestyle="none", marker="s", markerfacecolor="white", markeredgecolor="black"),
                 Line2D([], [], color="black", ls="--", lw=1.0)]
-    labels += ["trip point at -3 and +3 sigma", "transistors, 300 uA",
-               f"limit {limit:.0f} %, {start:.0f} to {stop:.0f} uA"]
+    labels += ["trip point at -3 and +3 sigma", "transistors, bench model", "transistors, bench efficiency",
+               f"model limit {limit:.0f} %, {start:.0f} to {stop:.0f} uA"]
     axes.legend(handles, labels, loc="lower right", fontsize=8)
 
     axes.set_xscale("log")
@@ -298,6 +319,7 @@ def main(argv=None):
     progress(f"reading {shown(args.runs)}")
     try:
         curves = read_model(args.runs, read)
+        points = read_efficiency(args.runs, read)
         wake = read_wake(args.runs, read)
         loadstep = read_loadstep(args.runs, read)
     except (PlotError, WaveError) as error:
@@ -310,7 +332,7 @@ def main(argv=None):
     # Draw the three plots
     args.out.mkdir(parents=True, exist_ok=True)
     try:
-        plot_efficiency(curves, args.out / "railsc_efficiency.png")
+        plot_efficiency(curves, points, args.out / "railsc_efficiency.png")
         plot_wake(wake, args.out / "railsc_wake.png")
         plot_loadstep(loadstep, args.out / "railsc_loadstep.png")
     except PlotError as error:

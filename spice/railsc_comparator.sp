@@ -2,23 +2,27 @@
 .subckt railsc_comparator clk run decide check inp inn req above vin vss
 
 * Gate the clock with decide, which is run in every cycle but the skipped ones of light-load mode
-XMG1 reset clk gate1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, sized for the tail gate load
-XMG2 gate1 decide vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, sized for the tail gate load
+XMG1 reset clk gate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps the clk pin light, reset carries a 1.4 um tail gate
+XMG2 gate1 decide vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, as G1
 XMG3 reset clk vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the rising edge only ends a decision
 XMG4 reset decide vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * Derive the evaluate phase and the delayed latch reset
 * The latch reset rises through a weak pull-up, so the latch is cleared only after the tail
-* switch has opened and req has been held a little past the falling clock edge.
+* switch has opened and req has been held a little past the falling clock edge. It falls
+* through a stack of two, so the pair integrates for a while before the latch is released.
+* Note that a latch released together with the tail switch decides on its own imbalance,
+* which put the ff_hot trip point 10 mV low.
 XME1 eval reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XME2 eval reset vin vin sky130_fd_pr__pfet_01v8 w=1.0 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise releases the latch reset early
-XME3 latchreset eval vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast release of the latch reset
+XME2 eval reset vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, eval carries only the recharge switch and the reset inverter
+XME3 latchreset eval lrstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack of two with E5, delays the latch release
+XME5 lrstack vin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on, halves the pull-down of E3
 XME4 latchreset eval vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak on purpose, sets the reset delay
 
 * Charge-limited tail
-XC1 ctail vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 210 fF, holds common within 0.15 V of vin through a decision
+XC1 ctail vss sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ about 120 fF, sets the charge of a decision, smallest that keeps ss_cold timing
 XMT1 ctail eval vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ recharges ctail within the low phase at ss_cold
-XMT2 common reset ctail vin sky130_fd_pr__pfet_01v8 w=2.0 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch, wider costs more gate energy than it saves in delay
+XMT2 common reset ctail vin sky130_fd_pr__pfet_01v8 w=1.4 l=0.6 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ tail switch, 1.2 um moves the ff_hot trip point 1 mV low
 
 * Extra tail charge for check decisions
 * The check fingers and their switches share the tail charge in a check decision, so common
@@ -60,12 +64,12 @@ XMC4 xcheck inn xsource xsource sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=
 XMC5 xcheck inn xsource xsource sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as C1
 XMC6 xcheck inn xsource xsource sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as C1
 XMC7 xcheck inn xsource xsource sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ seven fingers set the check trip point
-XMS1 xn checkb xcheck xcheck sky130_fd_pr__pfet_01v8 w=2.0 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain switch, its gate only overdrives xn by one threshold
+XMS1 xn checkb xcheck xcheck sky130_fd_pr__pfet_01v8 w=1.0 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drain switch, its width sets the check trip point with S3
 XMS3 common checkb xsource xsource sky130_fd_pr__pfet_01v8 w=6.0 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ source switch, must follow the step of common at the clock edge
 XMS4 xsource check vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, parks the fingers at vin
 
 * Dummy switch and drains on xp, parked as the check fingers
-XMS2 xp checkb xdummy xdummy sky130_fd_pr__pfet_01v8 w=2.0 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches S1 on xp
+XMS2 xp checkb xdummy xdummy sky130_fd_pr__pfet_01v8 w=1.0 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches S1 on xp
 XMS5 xdummy check vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches S4
 XMF1 xdummy vin vin vin sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ dummy, matches the drain of C1
 XMF2 xdummy vin vin vin sky130_fd_pr__pfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ dummy, matches the drain of C2
@@ -80,12 +84,12 @@ XMK1 checkb check vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.12
 XMK2 checkb check vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * Latch
-* The latch PMOS wells sit on their sources, which removes the body effect on a device whose
-* source never gets closer than 0.2 V to vin.
-XML1 dp dn xp xp sky130_fd_pr__pfet_01v8 w=1.5 l=0.6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ area for latch offset, body at source
-XML2 dn dp xn xn sky130_fd_pr__pfet_01v8 w=1.5 l=0.6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ area for latch offset, body at source
-XML3 dp dn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ regeneration gain against dp and dn load
-XML4 dn dp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ regeneration gain against dp and dn load
+* The latch PMOS wells sit on vin. The body effect keeps xp and xn about 0.15 V higher
+* through the reset, so the tail lifts them less in the next decision.
+XML1 dp dn xp vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, its gate is most of the load on dn
+XML2 dn dp xn vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, as L1
+XML3 dp dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on dp and dn
+XML4 dn dp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on dp and dn
 
 * Reset the latch and equalize the integration nodes
 * xp and xn are not pulled to vss. They discharge through the latch PMOS to about one PMOS
@@ -96,11 +100,9 @@ XMR3 xp latchreset xn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.12
 
 * Buffer the decision
 * The high side of dp and dn stops near the tail cut-off (1.35 to 1.6 V), which is within one
-* PMOS threshold of vin, so these inverters draw no static current.
+* PMOS threshold of vin, so these gates draw no static current.
 XMQ1 belowb dp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on dp
 XMQ2 belowb dp vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on dp
-XMQ3 aboveb dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches the load of dp
-XMQ4 aboveb dn vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches the load of dp
 XMQ5 req belowb reqn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the falling edge of req is not timed
 XMQ7 reqn forceb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMQ6 req belowb vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the 10 fF clock generator input
@@ -109,23 +111,29 @@ XMQ8 req forceb vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436
 * Request a packet in every check cycle
 * A check decision above the check threshold requests nothing, and at full load the rail
 * then misses a packet that it needs. req is therefore also raised while check and eval
-* are high, so a check cycle always toggles the stage, from the rising clock edge.
-XMP1 forceb check force1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on eval
-XMP2 force1 eval vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMP3 forceb check vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMP4 forceb eval vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* are high, so a check cycle always toggles the stage, from the rising clock edge. eval
+* reaches the force gate through a pass gate that is open only while check is high, so in
+* regulation decisions eval sees two junctions instead of two gates.
+XMP1 force check eval vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+XMP2 force checkb eval vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+XMP3 force checkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds force low while check is low
+XMP4 forceb force vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMP5 forceb force vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * Hold the last decision, clear it while run is low
-XMH1 above aboveb hold1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMH2 hold1 holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMH3 above aboveb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMH4 above holdb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMH5 holdb belowb hold2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of three
-XMH6 hold2 above hold3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of three
-XMH7 hold3 run vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of three
-XMH8 holdb belowb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMH9 holdb above vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMH10 holdb run vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* dn sets aboveb low directly, so a run of decisions above leaves aboveb and above still and
+* only dn switches. H1 and H5 give dn the same load as Q1 and Q2 give dp, with H5's source on
+* vin as Q2's, because any difference in that load moves the trip point.
+XMH1 aboveb dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, matches Q1 on dp
+XMH5 hold3 dn vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, matches Q2 on dp
+XMH6 aboveb above hold3 vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMH2 aboveb above hold1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of three, outweighs H7 while belowb is still high
+XMH3 hold1 belowb hold2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of three
+XMH4 hold2 run vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of three
+XMH7 aboveb belowb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clears on a decision below
+XMH8 aboveb run vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clears while run is low
+XMQ3 above aboveb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMQ4 above aboveb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * Estimated wire loads
 CWcommon common vss 3f

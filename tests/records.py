@@ -38,6 +38,28 @@ STORED_ENERGY_CASES = [
 ]
 
 
+def supply_split(time):
+    # Block supply currents of the efficiency deck: 60 uA to the stage, 20 uA
+    # to the comparator, 5 uA to the mode logic, and 2 uA to the clock
+    # generator with a 20 uA pulse of 10 ns every 110 ns, whose mean over a
+    # window of whole 110 ns periods is 2 + 20 * 10 / 110 uA.
+    ones = np.ones_like(time)
+    pulses = np.where(((time - 0.05e-6) % 0.11e-6) < 10e-9, 20e-6, 0.0)
+    return dict(iin_stage=60e-6 * ones, iin_clkgen=2e-6 * ones + pulses, iin_comparator=20e-6 * ones,
+                iin_mode=5e-6 * ones, iclk=clock_pin(time))
+
+
+def clock_pin(time, capacitance=10e-15, swing=1.8):
+    # Square pulses of 1 ns every 20 ns, starting 0.5 ns into each period,
+    # that carry capacitance * swing into the pin on each rising edge and back
+    # out on each falling edge 10 ns later
+    peak = capacitance * swing / 1e-9
+    phase = time % 20e-9
+    rising = (phase >= 0.5e-9) & (phase < 1.5e-9)
+    falling = (phase >= 10.5e-9) & (phase < 11.5e-9)
+    return np.where(rising, peak, 0.0) - np.where(falling, peak, 0.0)
+
+
 def idle_record(edges=(), drift=5e-3, stop=2.6e-6):
     # 5 uA with a 10 ns pulse of 1 uA more in every 20 ns clock period, so the
     # mean over whole periods is 5.5 uA; each toggle into phase 1 adds 0.2 pC

@@ -6,7 +6,7 @@ import pytest
 from railsc import measure
 from railsc.waves import WaveError
 
-from records import STORED_ENERGY_CASES, idle_record, stored_energy_record, toggles
+from records import STORED_ENERGY_CASES, clock_pin, idle_record, stored_energy_record, toggles
 
 
 def square(time, period, high=1.8, delay=0.0):
@@ -330,3 +330,31 @@ def test_idle_current_needs_a_window():
         measure.idle_current(time, iin, vout, phase1, 2.7e-6, 0.9, 20e-9)
     with pytest.raises(WaveError, match="no whole clock period"):
         measure.idle_current(time, iin, vout, phase1, 2.59e-6, 0.9, 20e-9)
+
+
+@pytest.mark.parametrize("values, expected", [((1.8, 1.8, 1.8, 1.8), True), ((0.0, 1.8, 1.8, 1.8), True),
+                                              ((0.0, 0.0, 1.8, 1.8), False), ((1.8, 1.8, 0.0, 1.8), False),
+                                              ((1.8, 1.8, 1.8, 0.0), False)])
+def test_held_high_over_the_rest_of_the_record(values, expected):
+    # Samples at 0, 1, 2 and 3 us, and the window from 1.2 us; a low before it does not count
+    time = np.array([0.0, 1e-6, 2e-6, 3e-6])
+    assert measure.held_high(time, np.array(values), 1.2e-6, 0.9) is expected
+
+
+def test_held_high_outside_the_record_fails():
+    with pytest.raises(WaveError, match="outside"):
+        measure.held_high(np.array([0.0, 1e-6]), np.array([1.8, 1.8]), 2e-6, 0.9)
+
+
+@pytest.mark.parametrize("capacitance", [5e-15, 20e-15])
+def test_pin_capacitance_from_the_charge_of_each_rising_edge(capacitance):
+    time = np.linspace(0, 1e-6, 100001)
+    current = clock_pin(time, capacitance)
+    assert measure.pin_capacitance(time, current, 0.1e-6, 0.9e-6, 20e-9, 1.8) == pytest.approx(capacitance, rel=0.01)
+    assert measure.pin_capacitance(time, current, 0.1e-6, 0.9e-6, 20e-9, 0.9) == pytest.approx(2 * capacitance, rel=0.01)
+
+
+def test_pin_capacitance_needs_a_whole_period():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(WaveError, match="no whole"):
+        measure.pin_capacitance(time, clock_pin(time), 0.1e-6, 0.105e-6, 20e-9, 1.8)

@@ -12,7 +12,8 @@ from railsc.model import ModelError
 def params(**changes):
     values = dict(vin=1.8, vref=0.5, c1=100e-12, c2=100e-12, cb1=1e-12, cb2=0.5e-12, cout=700e-12,
                   kc=0.4, rfsl=80.0, egate=2e-12, threshold=15e-3, offset_sigma=3e-3, noise_sigma=0.3e-3,
-                  ecomparator=250e-15, eclkgen=1e-12, psequencer=0.1e-6, delay=10e-9)
+                  eabove=150e-15, erequest=250e-15, eclkgen=1e-12, emode=10e-15, emode_full=12e-15, engage=8,
+                  divide=4, psequencer=0.1e-6, delay=10e-9)
     values.update(changes)
     return model.Parameters(**values)
 
@@ -88,7 +89,8 @@ def test_losses_split_the_drop_across_ro():
     assert losses["conduction"] == pytest.approx(0.1 * 200e-6 * 0.36)
     assert losses["bottom_plate"] == pytest.approx(1.5e-12 * 0.5 * 0.6 * 5e6)
     assert losses["gate"] == pytest.approx(2e-12 * 5e6)
-    assert losses["control"] == pytest.approx(250e-15 * 50e6 + 1e-12 * 5e6 + 0.1e-6)
+    # A toggle every 100 ns is under the 160 ns of eight decisions, so the mode never engages
+    assert losses["control"] == pytest.approx(10e6 * 250e-15 + 40e6 * 150e-15 + 50e6 * 12e-15 + 1e-12 * 5e6 + 0.1e-6)
 
 
 def test_efficiency_of_a_worked_point():
@@ -99,7 +101,8 @@ def test_efficiency_of_a_worked_point():
 
 def test_ideal_stage_reaches_vout_over_vnl():
     # With no extrinsic loss the efficiency is vout / (vin / 3)
-    p = params(cb1=0.0, cb2=0.0, egate=0.0, ecomparator=0.0, eclkgen=0.0, psequencer=0.0)
+    p = params(cb1=0.0, cb2=0.0, egate=0.0, eabove=0.0, erequest=0.0, eclkgen=0.0, emode=0.0, emode_full=0.0,
+               psequencer=0.0)
     point = model.operating_point(p, 200e-6)
     assert point.efficiency == pytest.approx(point.vout / 0.6)
 
@@ -111,7 +114,52 @@ def test_least_efficiency_in_either_order():
     backward = model.least_efficiency(p, loads[::-1])
     assert forward.efficiency == backward.efficiency
     assert forward.iload == pytest.approx(100e-6)
-    assert forward.vout < model.operating_point(p, 100e-6).vout
+    nominal = model.operating_point(p, 100e-6)
+    assert forward.vout != pytest.approx(nominal.vout)
+    assert forward.efficiency < nominal.efficiency
+
+
+# Light-load mode
+
+def test_decision_rate_with_the_mode_engaged():
+    # A toggle every 4 us: 8 decisions in the first 160 ns, then one in four
+    # clock periods for 3.84 us, 48 more, so 56 decisions in 4 us
+    rate, share = model.decision_rate(params(), 125e3)
+    assert rate == pytest.approx(14e6)
+    assert share == pytest.approx(0.04)
+
+
+def test_decision_rate_when_toggles_come_before_the_mode_engages():
+    rate, share = model.decision_rate(params(), 5e6)
+    assert rate == pytest.approx(50e6)
+    assert share == 1.0
+
+
+def test_decision_rate_with_the_mode_stuck_at_full_rate():
+    rate, _ = model.decision_rate(params(divide=1), 125e3)
+    assert rate == pytest.approx(50e6)
+
+
+def test_decision_rate_rejects_no_switching():
+    with pytest.raises(ModelError, match="positive"):
+        model.decision_rate(params(), 0.0)
+
+
+def test_control_power_of_a_light_load_point():
+    # 250 k requests at 250 fJ, 13.75 M decisions above at 150 fJ, the mode
+    # at 10 fJ for 96% and 12 fJ for 4% of 50 M cycles, the clock generator
+    # at 1 pJ a period and 0.1 uW of sequencer leakage
+    assert model.control_power(params(), 125e3) == pytest.approx(2.8541e-6, rel=1e-4)
+
+
+def test_control_power_rises_with_the_energy_above():
+    assert model.control_power(params(eabove=300e-15), 125e3) > model.control_power(params(), 125e3)
+
+
+@pytest.mark.parametrize("name", ["engage", "divide"])
+def test_mode_counts_below_one_fail(name):
+    with pytest.raises(ModelError, match=name):
+        params(**{name: 0.5})
 
 
 # Offset and noise
@@ -173,3 +221,17 @@ def test_kit_cells_found_and_missing():
     assert "sky130_fd_sc_hd__buf_2" in cells and "inv_1" not in cells
     with pytest.raises(model_bench.BenchError, match="nand2_1"):
         model_bench.kit_cells(["X1 a b sky130_fd_sc_hd__nand2_1"], library)
+
+
+def test_deck_load_is_set_on_its_one_line(tmp_path, monkeypatch):
+    bench = tmp_path / "bench"
+    bench.mkdir()
+    (bench / "light.sp").write_text("Light deck\n.param iload=300u\n.tran 1n 1u\n")
+    (bench / "twice.sp").write_text("Twice\n.param iload=300u\n.param iload=100u\n")
+    monkeypatch.setattr(model_bench, "ROOT", tmp_path)
+    text = model_bench.deck_text("light", "header.lib", "net.spice", "cells.spice", 10e-6)
+    assert ".param iload=1e-05\n" in text and "300u" not in text
+    assert text.startswith("Light deck\n.include header.lib\n")
+    assert "300u" in model_bench.deck_text("light", "header.lib", "net.spice", "cells.spice")
+    with pytest.raises(model_bench.BenchError, match="2 lines"):
+        model_bench.deck_text("twice", "header.lib", "net.spice", "cells.spice", 10e-6)

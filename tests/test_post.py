@@ -5,7 +5,7 @@ import pytest
 
 from railsc import post
 
-from records import STORED_ENERGY_CASES, idle_record, stored_energy_record, toggles, write_waves
+from records import STORED_ENERGY_CASES, idle_record, stored_energy_record, supply_split, toggles, write_waves
 
 
 def test_regulation_prints_the_mean(cases, capsys):
@@ -33,18 +33,35 @@ def figures(output):
 @pytest.mark.parametrize("levels, stop, stored, expected, expected_vss", STORED_ENERGY_CASES)
 def test_efficiency_prints_the_corrected_figure(tmp_path, capsys, levels, stop, stored, expected, expected_vss):
     time, phase1, vin, iin, vout, iload = stored_energy_record(levels)
-    path = write_waves(tmp_path / "waves.txt", time=time, vout=vout, p1=phase1, vin=vin, iin=iin, iload=iload)
+    path = write_waves(tmp_path / "waves.txt", time=time, vout=vout, p1=phase1, vin=vin, iin=iin, iload=iload,
+                       **supply_split(time))
     assert post.main(["efficiency", "--waves", path, "--settle", "0.5e-6"]) == 0
     printed = figures(capsys.readouterr().out)
     assert printed["efficiency_pct"] == pytest.approx(expected, abs=0.01)
     assert printed["window_us"] == pytest.approx(1e6 * stop - 0.60, abs=1e-4)
     assert printed["stored_change_pj"] == pytest.approx(stored, abs=1e-3)
+    assert printed["iin_ua"] == pytest.approx(100.0, abs=1e-3)
+    assert printed["iin_stage_ua"] == pytest.approx(60.0, abs=1e-3)
+    assert printed["iin_clkgen_ua"] == pytest.approx(2 + 200 / 110, abs=0.02)
+    assert printed["iin_comparator_ua"] == pytest.approx(20.0, abs=1e-3)
+    assert printed["iin_mode_ua"] == pytest.approx(5.0, abs=1e-3)
+    assert printed["clk_pin_ff"] == pytest.approx(10.0, rel=0.02)
+
+
+def test_efficiency_needs_the_supply_split(tmp_path, capsys):
+    time, phase1, vin, iin, vout, iload = stored_energy_record((0.53, 0.51, 0.535))
+    split = supply_split(time)
+    del split["iin_comparator"]
+    path = write_waves(tmp_path / "waves.txt", time=time, vout=vout, p1=phase1, vin=vin, iin=iin, iload=iload, **split)
+    assert post.main(["efficiency", "--waves", path, "--settle", "0.5e-6"]) == 1
+    assert "lacks iin_comparator" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("capacitances, expected", [(("0", "0"), 57.265), (("730e-12", "0"), 58.097)])
 def test_efficiency_takes_the_capacitance_arguments(tmp_path, capsys, capacitances, expected):
     time, phase1, vin, iin, vout, iload = stored_energy_record((0.53, 0.51, 0.535))
-    path = write_waves(tmp_path / "waves.txt", time=time, vout=vout, p1=phase1, vin=vin, iin=iin, iload=iload)
+    path = write_waves(tmp_path / "waves.txt", time=time, vout=vout, p1=phase1, vin=vin, iin=iin, iload=iload,
+                       **supply_split(time))
     to_vss, to_vin = capacitances
     argv = ["efficiency", "--waves", path, "--settle", "0.5e-6", "--capacitance-vss", to_vss, "--capacitance-vin", to_vin]
     assert post.main(argv) == 0
@@ -53,7 +70,8 @@ def test_efficiency_takes_the_capacitance_arguments(tmp_path, capsys, capacitanc
 
 def test_efficiency_fails_on_a_short_record(tmp_path, capsys):
     time, phase1, vin, iin, vout, iload = (signal[:18001] for signal in stored_energy_record((0.5, 0.5, 0.5)))
-    path = write_waves(tmp_path / "waves.txt", time=time, vout=vout, p1=phase1, vin=vin, iin=iin, iload=iload)
+    path = write_waves(tmp_path / "waves.txt", time=time, vout=vout, p1=phase1, vin=vin, iin=iin, iload=iload,
+                       **supply_split(time))
     assert post.main(["efficiency", "--waves", path, "--settle", "0.5e-6"]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
@@ -143,18 +161,32 @@ def test_wake_needs_pgood(tmp_path, capsys):
     assert "lacks pgood" in capsys.readouterr().err
 
 
-def idle_waves(tmp_path, pgood_at):
+def idle_waves(tmp_path, pgood_at, light=((1.8e-6, 3e-6),)):
     time, iin, vout, phase1 = idle_record()
     pgood = toggles(time, [pgood_at] if pgood_at else [], width=3e-6)
     vin = np.full_like(time, 1.8)
-    return write_waves(tmp_path / "waves.txt", time=time, vout=vout, p1=phase1, vin=vin, iin=iin, pgood=pgood)
+    mode = np.zeros_like(time) + sum(toggles(time, [start], width=width) for start, width in light)
+    return write_waves(tmp_path / "waves.txt", time=time, vout=vout, p1=phase1, vin=vin, iin=iin, pgood=pgood,
+                       light=mode)
 
 
 def test_idle_prints_the_current(tmp_path, capsys):
     assert post.main(["idle", "--waves", idle_waves(tmp_path, 1.6e-6), "--settle", "2.2e-6"]) == 0
     captured = capsys.readouterr()
-    assert figures(captured.out) == {"iin_ua": pytest.approx(5.5, abs=2e-3), "toggle_cycles": 0}
+    expected = {"iin_ua": pytest.approx(5.5, abs=2e-3), "toggle_cycles": 0, "iin_light_ua": pytest.approx(5.5, abs=2e-3)}
+    assert figures(captured.out) == expected
     assert "no toggle of p1" in captured.err
+
+
+@pytest.mark.parametrize("light", [(), ((1.8e-6, 0.6e-6),), ((1.8e-6, 0.5e-6), (2.35e-6, 1e-6)), ((2.3e-6, 1e-6),)])
+def test_idle_light_figure_needs_the_mode_through_the_window(tmp_path, capsys, light):
+    # never engaged, leaves at 2.4 us, drops out from 2.3 to 2.35 us, engages late at 2.3 us
+    assert post.main(["idle", "--waves", idle_waves(tmp_path, 1.6e-6, light), "--settle", "2.2e-6"]) == 0
+    captured = capsys.readouterr()
+    printed = figures(captured.out)
+    assert printed["iin_ua"] == pytest.approx(5.5, abs=2e-3)
+    assert "iin_light_ua" not in printed
+    assert "not engaged" in captured.err
 
 
 @pytest.mark.parametrize("pgood_at, message", [(None, "pgood did not rise"), (2.15e-6, "pgood rose at 2.15 us")])

@@ -64,7 +64,7 @@ These three budgets are not met with every device at L = 0.6 um, because the pai
 
 ## Drawn stage
 
-The stage is drawn by layout/railsc_stage.tcl from the kit's generators: C1 and C2 as 5 x 11 arrays of 30 x 30 um units, the decoupling MIM as a 6 x 12 array over eight PMOS of two 320 um fingers, and one strip of switches (S5 S4 S1, S2, S3 S7 S6) along the arrays' lower edge, each beside its driver chain and in its own tap ring. `signoff run signoff/railsc_stage.toml` gives an area of 260,694 um2 (569.2 x 458.0 um), 346 extracted devices and 115 parasitic capacitors.
+The stage is drawn by layout/railsc_stage.tcl from the kit's generators: C1 and C2 as 5 x 11 arrays of 30 x 30 um units, the decoupling MIM as a 6 x 12 array over eight PMOS of two 320 um fingers, and one strip of switches (S5 S4 S1, S2, S3 S7 S6) along the arrays' lower edge, each beside its driver chain and in its own tap ring. `signoff run signoff/railsc_stage.toml` gave an area of 260,694 um2 (569.2 x 458.0 um), 346 extracted devices and 115 parasitic capacitors as first drawn. The switches are now drawn in half as many fingers of twice the width, and the stage extracts to 290 devices, 108 of them switch and driver MOS (Gate energy of the drawn stage, below).
 
 | Step | Failure | Cause | Fix |
 |---|---|---|---|
@@ -80,7 +80,7 @@ The stage is drawn by layout/railsc_stage.tcl from the kit's generators: C1 and 
 
 The check copy of `make layout-check` paints the substrate cut under every n-device ring outside the deep n-well. With the S5 ring's strap removed it reported a mismatch, while the ordinary extraction of the same copy matched.
 
-On the extracted stage at 1.7 V and 400 uA (`signoff run signoff/railsc_stage.toml`), vout_t20_mv is 522.6, 517.1 and 521.6 mV at tt, ss_cold and ff_hot, and Cb1 and Cb2 are 0.80, 0.72 and 0.90% of C1. The gate energy rose from 1.60 pJ on the schematic without wire loads to 2.10, 2.03 and 2.21 pJ, over the 2 pJ budget at every corner, because the drawn gate straps and driver wiring add capacitance on g1 to g7. The straps from each array column to its bus have equal length, but the path along the bus to the switch still differs between columns. A stage bench run takes about 20 s of CPU on the extracted netlist against 10 s on the schematic, because the switch fingers are extracted as separate devices (164 MOS against 54 instances).
+On the extracted stage at 1.7 V and 400 uA (`signoff run signoff/railsc_stage.toml`), vout_t20_mv is 522.6, 517.1 and 521.6 mV at tt, ss_cold and ff_hot, and Cb1 and Cb2 are 0.80, 0.72 and 0.90% of C1. The gate energy rose from 1.60 pJ on the schematic without wire loads to 2.10, 2.03 and 2.21 pJ, over the 2 pJ budget at every corner, because the drawn gate straps and driver wiring add capacitance on g1 to g7. The straps from each array column to its bus have equal length, but the path along the bus to the switch still differs between columns. A stage bench run takes about 20 s of CPU on the extracted netlist against 10 s on the schematic, because the switch fingers are extracted as separate devices (164 MOS against 54 instances, as first drawn).
 
 ## Comparator check threshold
 
@@ -170,3 +170,199 @@ What the slip does change is timing. S2 now turns off about 0.4 ns later, which 
 - The setup slack (0.171 ns) is set by above, which is given 9.5 ns of input delay because a check decision took up to 9.3 ns at the slow crossings. The flow times both corners in one session and pairs slow data with the fast clock latency. The slow corner timed alone gave 0.41 ns. The path from pgood to the clock gate's A_N input is not timed by the flow. At the slow corner pgood reached the gate 1.83 ns after the falling clock edge, which leaves about 8 ns of the low phase.
 - The flow report reader first took the last router count that was a number, so a garbled last count let an earlier pass's count through. Its test (tests/test_flow_report.py) found this, and the reader now refuses a last count that is not a number.
 - The sequencer on kit transistors raised pgood 12 cycles early in bench sequencer_leakage (1.43 against 1.67 us with en at 10 ns). The gate-level Verilog, its SPICE netlist and the flow's netlists all match the RTL cycle for cycle in Icarus, so the cause lay in the simulation. With the trapezoidal rule at 500 ps steps the nodes rang past the rails, and ramp_count's bit 2 took its D input from about 0.6 ns after the clock edge on three edges, so the count jumped by 4 each time and ss_bypass came at edge 55 instead of 67. The decks that run the counting sequencer on kit cells (sequencer_leakage and idle) now integrate with gear. pgood then rises 1.65 us after en, as in the RTL, and idle_current at tt moved from 5.855 to 5.879 uA (`signoff sim signoff/railsc.toml idle --corner tt --samples 0`). The shutdown deck holds en low, so its counters never run.
+
+## Gate energy of the drawn stage
+
+The stage's gate energy is the charge that vin supplies in one full period to the switch gates g1 to g7 and to the internal nets of the seven driver chains, times vin. Bench `stage` measures it with every plate held on its ideal waveform, so that vin feeds the drivers alone, and prints it as egate_pj. The architecture budgets 2 pJ.
+
+Note that the figure depends on the supply. `signoff sim signoff/railsc.toml stage --corner CORNER --samples 0` runs at the corner's own supply (1.8, 1.7 and 1.9 V), while `signoff run signoff/railsc_stage.toml` runs the stage at 1.7 V and 400 uA at every corner for its full_rate_output row. On the drawn stage as first committed, the two give 2.39 and 2.10 pJ at tt.
+
+### Where the extra energy sits
+
+On the schematic without wiring the stage needs 1.81 pJ at tt and 1.8 V, and on the extracted stage 2.39 pJ, so the layout adds 0.57 pJ. The table splits that between the nets. The wiring is the sum of the coupling capacitors on each net in the extracted netlist of `signoff run signoff/railsc_stage.toml`. The charge is what the net's pull-up PMOS draws from vin in one period. It was taken from a copy of the stage bench's gate-energy run (tt, 1.8 V, the same four periods), run in plain ngspice once on spice/railsc_stage.sp and once on the extracted netlist. That deck is not part of the project.
+
+| Net | Drives | Wiring, extracted (fF) | Charge, schematic (fC) | Charge, extracted (fC) | Extra energy (fJ) |
+|---|---|---|---|---|---|
+| g1 | S1 gate | 13.6 | 143.8 | 172.8 | 52 |
+| g2 | S2 gate | 28.9 | 278.3 | 331.0 | 95 |
+| g3 | S3 gate | 8.9 | 73.4 | 91.6 | 33 |
+| g4 | S4 gate | 10.6 | 89.3 | 110.8 | 39 |
+| g5 | S5 gate | 8.1 | 68.7 | 84.9 | 29 |
+| g6 | S6 gate | 8.1 | 68.2 | 84.6 | 29 |
+| g7 | S7 gate | 10.6 | 89.9 | 111.0 | 38 |
+| g1_1 | S1 driver, stage 1 output | 6.8 | 21.0 | 36.8 | 28 |
+| g1_2 | S1 driver, stage 2 output | 8.6 | 44.5 | 58.8 | 26 |
+| g2_1 | S2 driver, stage 1 output | 7.1 | 26.4 | 42.9 | 30 |
+| g2_2 | S2 driver, stage 2 output | 9.7 | 72.9 | 94.7 | 39 |
+| g3_1 | S3 driver, stage 1 output | 6.4 | 18.4 | 33.0 | 26 |
+| g4_1 | S4 driver, stage 1 output | 6.6 | 20.7 | 35.8 | 27 |
+| g5_1 | S5 driver, stage 1 output | 6.3 | 17.9 | 32.1 | 26 |
+| g6_1 | S6 driver, stage 1 output | 6.3 | 17.8 | 32.2 | 26 |
+| g7_1 | S7 driver, stage 1 output | 6.6 | 20.7 | 35.7 | 27 |
+
+The 153 fF of wiring on these sixteen nets, with the crowbar current that its slower edges bring, accounts for the whole difference. The switch gates carry 0.32 pJ of it and the nine internal driver nets 0.25 pJ. g2 is the largest single net at 0.095 pJ. Most of its 29 fF lies inside the S2 cell itself: a Magic extraction of that cell alone gives 20 fF on its gate, 8 fF of it to the n-well and 9.5 fF to source and drain, from the poly contact and gate row length that each of its 48 fingers brought and from the coupling between its gates and its source and drain columns. Every other switch gate follows the same pattern on a smaller scale. Each first-stage output carries about 6.5 fF of wiring, about as much as the devices on it, so its charge nearly doubles. The slower edges add crowbar current in the next stage, so the extra energy on an internal net is about a quarter more than its wiring times vin squared.
+
+### Attempts
+
+| Attempt | Change | egate_pj tt / ss_cold / ff_hot, corner supply | egate_pj at 1.7 V | ro_t20_ohm at ss_cold | full_rate_output (mV) | efficiency_pct at tt | Result |
+|---|---|---|---|---|---|---|---|
+| 0 | drawn stage as first committed | 2.386 / 2.032 / 2.829 | 2.100 / 2.032 / 2.214 | 124.95 | 522.6 / 517.1 / 521.6 | 69.35 | |
+| 1 | switches in half as many fingers of twice the width (S1 8 x 7.76 um, S2 24 x 7.66 um, S3 4 x 8 um, S4 and S7 6 x 7 um, S5 and S6 4 x 6.5 um), source and drain straps 0.28 um apart where they are over 3 um wide | 2.332 / 1.987 / 2.765 | 2.054 / 1.987 / 2.159 | 123.76 | 523.3 / 517.5 / 521.2 | 69.53 | kept |
+| 2 | as 1, with each driver's n and p columns 0.7 um closer to the chain's middle and the drain join across the gap no taller than 0.6 um | 2.288 / 1.945 / 2.721 | 2.021 / 1.945 / 2.125 | 123.72 | 523.3 / 517.6 / 521.2 | 69.65 | kept |
+
+The egate_pj, ro_t20_ohm and cb columns come from `signoff sim signoff/railsc.toml stage --corner CORNER --samples 0`, the 1.7 V figures and full_rate_output from `signoff run signoff/railsc_stage.toml`, and the efficiency from `signoff sim signoff/railsc.toml efficiency --corner tt --samples 0`. Both attempts passed DRC with zero errors, LVS and the C1 top-via fault in that signoff run, and `make layout layout-check` reported an LVS match. The two fault patches under tests/faults still apply.
+
+| Figure | Attempt 0 | Attempt 1 | Attempt 2 |
+|---|---|---|---|
+| Wiring on g1 to g7 and the driver nets (fF) | 153.1 | 138.2 | 129.9 |
+| ro_t20_ohm tt / ff_hot | 106.64 / 109.93 | 105.19 / 110.98 | 105.16 / 110.96 |
+| cb1_pct tt / ss_cold / ff_hot | 0.804 / 0.723 / 0.901 | 0.802 / 0.721 / 0.898 | 0.802 / 0.721 / 0.898 |
+| dead12_ns / dead21_ns tt | 0.981 / 0.986 | 0.973 / 0.980 | 0.975 / 0.980 |
+| dead12_ns / dead21_ns ss_cold | 1.315 / 1.328 | 1.304 / 1.321 | 1.306 / 1.321 |
+| dead12_ns / dead21_ns ff_hot | 0.785 / 0.784 | 0.778 / 0.778 | 0.780 / 0.778 |
+| Efficiency window (us) | 1.84 | 1.56 | 1.84 |
+
+The dead times come from `signoff sim signoff/railsc.toml clkgen --corner CORNER --samples 0`. Ro at 25 MHz rises by 0.9% at ff_hot and falls by 1% at ss_cold, where its budget applies. Cb1 and Cb2 fall slightly, because the drain regions on b1 and b2 have less perimeter in fewer, wider fingers. The efficiency window of attempt 1 ended earlier than the others, so that figure compares less well. The schematic gives each switch the finger count that is drawn, with the drawn drain and source areas shared evenly between its instances, so the stage now extracts to 108 MOS instead of 164.
+
+### What remains
+
+The 2 pJ budget now holds at ss_cold (1.945 pJ). At 1.7 V it is missed by 0.02 pJ at tt and 0.13 pJ at ff_hot, and at the corners' own supply tt reads 2.29 pJ and ff_hot 2.72 pJ. The efficiency at 300 uA is 69.65% against the 70% stretch row. The remaining wiring is about 130 fF. Each first-stage output still carries about 6 fF, about two thirds of it inside the driver cells (gate rows, bar and poly contacts at both ends of each finger, and the drain straps), and S2's gate still carries 21 fF. The two attempts saved about 3.8 fJ per fF of wiring at ff_hot and 1.7 V, so meeting 2 pJ there this way would take about 35 fF less.
+
+The other whole-circuit rows (regulation, wake, load step, idle and shutdown), the mismatch runs, the model bench and the crossings were not rerun on this layout.
+
+## Light-load mode block
+
+railsc_lightload (spice/railsc_lightload.sp) cuts the comparator's decision rate from 50 MHz to 12.5 MHz once the rail has needed no packet for eight decisions in a row. It drives the comparator's decide pin, which gates the run side of the comparator's clock gate, so the comparator's clock pins stay on the pad clock. The block is built from sky130_fd_pr__nfet_01v8 and pfet_01v8 devices only and has vin as its only supply.
+
+### Operation
+
+A two-bit ripple counter counts the falling edges of clk. Bit 0 is a falling-edge true single-phase toggle stage and is the only stage that sees the 50 MHz clock. Bit 1 is the same stage, clocked by the falling edges of count0. The counter is cleared asynchronously while req is high or pgood is low. Because req overlaps the falling clk edge of its own cycle, that edge is not counted.
+
+The second node of bit 1 (slot) is high only while count0 and count1 are both low, that is, in one clock period out of four and in the cleared state. It rises only after count0 has fallen, so it carries none of the ripple counter's transient states.
+
+Four set-only latches, cleared with the counter, count two wraps of bit 1:
+
+| Latch | Set by | Set at count |
+|---|---|---|
+| started | count1 high | 2 |
+| armed | started and slot high | 4 |
+| primed | armed and first1 high | 5 |
+| light | primed and slot high | 8 |
+
+primed is set from first1, the first node of bit 1, and not from count1, because count1 is still falling when armed rises at count 4. first1 stays low through count 4 and rises at count 5. light therefore rises on the eighth falling edge after the last req, while clk is low, just after slot. Once light is set no latch node moves until the next clear. count1, first1 and slot reach the inputs of started, primed and armed through NMOS pass devices gated by light_b, so in light mode the count nodes no longer charge those gates. light takes slot directly, because through a pass device it rose 10 ns after slot at ss_cold.
+
+decide is run AND (NOT light OR slot). In full-rate mode decide follows run. In light mode decide is high in the clock period that follows each fourth falling edge, so every decision is 80 ns apart. decide changes only after a falling clk edge, so the clock gate never shortens a clock-high phase. A req in light mode comes from a decision that had slot high, and the clear keeps slot high, so decide stays high through the clear and the next rising edge is a decision again. light falls at once on req and when pgood falls.
+
+While pgood is low the clear holds the second node of both stages high. No node then follows clk, and decide equals run.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 50 MHz pad clock, shared with the comparator's clock pins |
+| run | input | enable from the sequencer |
+| pgood | input | power good, the mode is allowed only while it is high |
+| req | input | comparator request, clears the count and light |
+| decide | output | to the comparator's decide pin |
+| light | output | high in light-load mode |
+| vin, vss | supply | |
+
+A PMOS that is off in shutdown with the supply across it is drawn at l=0.25, because pfet_01v8 at l=0.15 leaks about 30 nA/um at ff_hot. The PMOS devices that are on in shutdown, or that have no voltage across them there, are drawn at l=0.15 to reduce the load on the count nodes. Every other device is minimum size, and the decide inverter is minimum too, since it settles decide's load of about 9 fF well inside the clock-low phase. A diffusion between two gates of a stack has no contact and is taken as 0.21 um long (0.0441 um² and 0.63 um a device). Two devices that share a contacted diffusion take half of it each.
+
+Note that the latch nodes are dynamic for a short time. Each one floats high from the set of the latch before it, or from the clear for started, to its own set, which takes at most 60 ns while clk runs.
+
+### Testbench
+
+bench/lightload.sp drives the block from a 100 ohm clock source with 200 ps edges, run and pgood through 1 kohm with 150 ps edges, and req through 100 ohm as the comparator gives it (rising 4 ns after a rising clk edge and falling 1 ns after the next falling edge). decide loads the real railsc_comparator, held above its threshold on its own supply, plus 3 fF, the top level's estimate for 30 um of wire. req carries 10 fF. The comparator's inputs are fed through 1 kohm, because with the sources right on its input gates the 20 ps run stopped with a time step too small at some clock edges. The block has its own current sense, so the energy figures contain the block alone, including the charge into decide's load.
+
+The sequence runs 1420 ns, with rising clk edges at 5 + 20k ns:
+
+| Edges | Section |
+|---|---|
+| 0 to 3 | shutdown with clk running |
+| 4 and 5 | wake, run high and pgood low |
+| 6 to 23 | full rate, req on edges 7, 11, 15, 19 and 23 |
+| 24 to 48 | light-mode entry, light mode, and an exit by req on edge 48 |
+| 49 to 57 | light mode again, then an exit by pgood alone at 1160 ns |
+| 58 to 68 | two edges with pgood low, light mode again, then an exit by run and pgood together at 1380 ns |
+| 69 and 70 | shutdown |
+
+| Figure | Meaning |
+|---|---|
+| engage_decisions | decisions after the last req before the first skipped edge, less the slot decision after light rises |
+| interval_ns, interval_min_ns | longest and shortest time between decision edges in light mode, edges 33 to 48 |
+| leave_req_ns | req rising to light falling |
+| next_decision_ns | from the req's clock edge to the next decision edge |
+| leave_pgood_ns, leave_en_ns | pgood falling, alone or with run, to light falling |
+| wake_skips | rising clk edges with run high, pgood low and decide low |
+| off_decisions | rising clk edges with run low and decide high |
+| clipped_phases | clock-high phases in which decide changed |
+| energy_fj, energy_full_fj | vin energy a 50 MHz cycle in light mode and in full-rate mode, over four 80 ns periods |
+| energy_decide_fj | the part of energy_fj that charges decide's load |
+| shutdown_na | block supply current with run and pgood low and clk running, over two clock periods |
+
+If no edge is skipped between edges 24 and 47, the mode never engaged. The bench then prints engage_decisions as the number of decisions in a row it saw there (24), which is a lower bound, and interval_ns as the longest time between decision edges in the light-mode section (20). The measures of light falling run only where light was high, since a failed measure voids the run. A scratch copy of the block with light's set input tied to vss (not committed) gave engage_decisions 24, interval_ns 20 and interval_min_ns 20 at tt, and no leave or light-mode energy figures.
+
+The deck runs at a 50 ps step. The table below compares it with 20 ps on the final block, from `signoff sim signoff/railsc.toml lightload --corner CORNER --samples 0` with the step changed in a scratch copy of the deck for the 20 ps runs. energy_fj moves by at most 1.6% and every function figure is the same, so 50 ps is used. Clock feedthrough into the first stage dominates shutdown_na, which roughly doubles at 50 ps, so read it only as a bound.
+
+| Figure | tt 20 ps | tt 50 ps | ss_cold 20 ps | ss_cold 50 ps | ff_hot 20 ps | ff_hot 50 ps |
+|---|---|---|---|---|---|---|
+| energy_fj | 33.98 | 34.27 | 29.28 | 29.19 | 40.33 | 40.99 |
+| energy_full_fj | 40.41 | 40.63 | 34.59 | 34.58 | 47.71 | 48.16 |
+| shutdown_na | 0.96 | 1.58 | 0.54 | 1.07 | 1.91 | 2.58 |
+| engage, interval, next_decision, skips | same | same | same | same | same | same |
+| cpu_s | 58.7 | 33.1 | 58.9 | 26.3 | 54.6 | 29.0 |
+
+### Results
+
+The figures below come from `signoff sim signoff/railsc.toml lightload --corner CORNER --samples 0`, with CORNER set to tt, ss_cold and ff_hot, on the schematic.
+
+| Figure | tt | ss_cold | ff_hot | Required |
+|---|---|---|---|---|
+| engage_decisions | 8 | 8 | 8 | 8 |
+| interval_ns (min and max) | 80 | 80 | 80 | 80 |
+| next_decision_ns | 20 | 20 | 20 | 20 |
+| leave_req_ns | 0.306 | 0.432 | 0.239 | under 1 |
+| leave_pgood_ns | 0.390 | 0.536 | 0.301 | under 1 |
+| leave_en_ns | 0.386 | 0.533 | 0.297 | under 1 |
+| wake_skips, off_decisions, clipped_phases | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 |
+| energy_fj | 34.27 | 29.19 | 40.99 | at most 15 at tt |
+| energy_decide_fj | 6.38 | 5.38 | 7.38 | |
+| energy_full_fj | 40.63 | 34.58 | 48.16 | |
+| shutdown_na | 1.58 | 1.07 | 2.58 | a few nA |
+| cpu_s | 33.1 | 26.3 | 29.0 | |
+
+The mode works at every corner, but the light-mode energy is still more than twice the 15 fJ a cycle booked for the divider and mode logic in the architecture's light-load budget. At 34 fJ the block draws 1.7 uW at 50 MHz instead of the 0.75 uW booked, which costs about 5 points of efficiency at 10 uA and 0.54 uA of the 2 uA no-load limit. A copy of the final tt run with each group of the block on its own current sense gave the split below (not part of the testbench).
+
+| Part at tt, light mode | fJ a cycle |
+|---|---|
+| Bit 0, including count0's load of bit 1 clock gates and 1 fF of wire | 15.2 |
+| Bit 1, including the loads of slot, count1 and first1 | 9.2 |
+| decide gate (decide_b) | 2.7 |
+| decide inverter with decide's load | 7.1 |
+| Clear and latches | 0.0 |
+
+Bit 0 toggles three nodes at 25 MHz, and count0 alone carries six gates and 1 fF of wire, so most of the remaining energy is there. Closing the gap would need a lower swing on the counter, which with vin as the only supply means an internal rail and a level shifter on decide. That has not been tried.
+
+### Energy attempts
+
+Each row below was run with `signoff sim signoff/railsc.toml lightload --corner CORNER --samples 0` on a scratch copy of the worktree holding that row's block, with the testbench above at 50 ps, except the first row, which is the previous note's figure from the previous testbench. Each row keeps the changes above it.
+
+| Attempt | Change | energy_fj tt | energy_fj ss_cold | energy_fj ff_hot | energy_full_fj tt |
+|---|---|---|---|---|---|
+| 0 | Block of 3c6a743, previous testbench (10 fF on decide, 20 ps) | 45.1 | 38.9 | 53.1 | 42.7 |
+| 1 | Block of 3c6a743, 3 fF on decide | 40.22 | 33.73 | 47.16 | 43.56 |
+| 2 | Bit 2 replaced by the set-only latches, stack diffusions at 0.21 um, and the swapped ad and as of the PMOS stacks corrected | 35.97 | 30.40 | 42.42 | 41.29 |
+| 3 | Clocked PMOS of bit 0 (XM0CP, XM0FP) at l=0.15 | 35.58 | 30.22 | 42.86 | 41.00 |
+| 4 | No keeper on started, which took a PMOS gate off count1 | 35.25 | 29.94 | 42.24 | 39.55 |
+| 5 | Latch inputs through pass devices gated by light_b, including light's slot input | 33.94 | not printed | 40.63 | 40.38 |
+| 6 | XM1DP at l=0.15, less load on first1 | 33.80 | not printed | 40.51 | 40.35 |
+| 7 | light takes slot directly | 34.27 | 29.19 | 40.99 | 40.63 |
+
+In attempts 5 and 6 light rose at 645.4 ns at ss_cold, 10 ns after slot, because the pass device passed slot only to about 1 V. Every function figure still held, but light was low at the start of the light-mode energy window, so energy_fj was not printed. Attempt 7 is the block as committed.
+
+### Problems found
+
+**slot stopped at 1.2 V at ff_hot.** In the first version the first stage of each toggle stage had a single pull-up on its count output. When a stage toggled low, its first node rose at once and cut off the charge of the second node. slot, which carries the decide gate as well, stopped at 1.22 V at ff_hot, so the decide gate and bit 1's output stage drew 0.5 to 0.7 uA each through the rest of the clock-low phase. The fix puts a PMOS gated by the second node in series with each first-stage pull-up, so the first node can rise only after the second node has been discharged.
+
+**The edge samples failed their own check.** A sample of run near 0 V can read slightly below zero, so a sentinel of -1 marked good samples as failed and the edge figures were not printed. The sentinels are now -9. Element assignment of a comparison (`let decided[index] = at_rise > half`) also stored the raw value, so the deck stores the sampled voltages and compares them where they are used.
+
+**Long clock devices did not help.** Drawing bit 0's clocked stage-two devices at l=0.4 left the bit 0 energy unchanged (16.4 against 16.3 fJ), so the clock-edge crowbar current is small. Drawing the clocked PMOS devices of bit 0 at l=0.15 instead of 0.25 saved 0.4 fJ at tt.
