@@ -56,10 +56,12 @@ stop when time > $&tend
 resume
 
 * report the decision interval in force and the step's place in it
-let before = enabled - 5n
-meas tran previous when v(xdut.xcore.decide)=$&vhalf rise=last to=$&before > /dev/null
+* The interval runs from the enable of the decision before the step to the
+* next one, since the mode may have engaged just before that decision.
+let after = enabled + 5n
+meas tran following when v(xdut.xcore.decide)=$&vhalf rise=1 td=$&after > /dev/null
 meas tran answered when v(xdut.xcore.req)=$&vhalf rise=1 td=$&tstep > /dev/null
-let interval_ns = (enabled - previous) * 1e9
+let interval_ns = (following - enabled) * 1e9
 let step_after_decision_ns = (tstep - decision) * 1e9
 let first_request_ns = (answered - tstep) * 1e9
 echo "interval_ns = $&interval_ns"

@@ -1,6 +1,6 @@
 # Railsc
 
-Railsc is a hard macro for SKY130: a fully integrated 3:1 Dickson switched-capacitor step-down converter that brings a 0.50 V rail into regulation within 2 us of enable, from a 1.7 to 1.9 V supply, for an always-on accelerator tile. Its control is hysteretic. A clocked comparator compares vout with a soft-started copy of the reference on every rising edge of the 50 MHz clock, and when vout is below the threshold its request toggles the power stage into its other phase, so the switching frequency follows the load. pgood rises when a check decision, taken at a threshold about 30 mV lower, finds the rail above it.
+Railsc is a hard macro for SKY130: a fully integrated 3:1 Dickson switched-capacitor step-down converter that brings a 0.50 V rail into regulation within 2 us of enable, from a 1.7 to 1.9 V supply, for an always-on accelerator tile. Its control is hysteretic. A clocked comparator compares vout with a soft-started copy of the reference on every rising edge of the 50 MHz clock, and when vout is below the threshold its request toggles the power stage into its other phase, so the switching frequency follows the load. pgood rises when a check decision, taken at a threshold about 30 mV lower, finds the rail above it. Once pgood is high and eight decisions in a row have requested nothing, a light-load mode lets the comparator decide on only one clock edge in four, which cuts its energy at light load, and the first request brings back a decision on every edge.
 
 Every analog block is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po, and the power stage is drawn by a Magic Tcl script from the kit's device generators. The sequencer is synthesisable SystemVerilog. It runs inside the whole-circuit transients through d_cosim and Verilator, and the shutdown and idle benches simulate its Yosys netlist on the kit's transistor-level cells. A self-checking Verilator testbench and an Icarus reset test check it, and one script takes it through the stock OpenROAD flow on sky130_fd_sc_hd. A Python output-impedance model, fed by block simulations at each corner, gives the efficiency over the load range and is compared with the transistors at 300 uA.
 
@@ -18,16 +18,18 @@ Every analog block is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, cap_
 en ------>| railsc_seq (SystemVerilog, clock gated by en)|--- run ---------+
 clk ----->|                                              |---> pgood
           +----------------------------------------------+
+                    railsc_lightload (clk, run, pgood, req) drives decide, the comparator's clock enable
 ```
 
 | Block | File | Function |
 |---|---|---|
 | railsc_stage | spice/railsc_stage.sp, layout/railsc_stage.tcl | S1 to S7 with tapered drivers, C1 and C2 as 55 MIM units each, about 580 pF of output decoupling; drawn in Magic and extracted into every whole-circuit bench |
 | railsc_clkgen | spice/railsc_clkgen.sp | toggle flip-flop on req, two-phase non-overlap, run forces both phases off |
-| railsc_comparator | spice/railsc_comparator.sp | PMOS-input StrongARM, L = 0.6 um, charge-limited tail, delayed latch reset, threshold about 15 mV above ref, and about 30 mV lower while check is high |
+| railsc_comparator | spice/railsc_comparator.sp | PMOS-input StrongARM, L = 0.6 um, charge-limited tail, delayed latch reset, threshold about 15 mV above ref, and about 30 mV lower while check is high; decide gates the run side of its clock gate |
+| railsc_lightload | spice/railsc_lightload.sp | light-load mode: after eight decisions in a row without a request, and only while pgood is high, decide lets the comparator decide on one clock edge in four, until the next request |
 | railsc_softstart | spice/railsc_softstart.sp | 100 kohm res_high_po and 3 pF MIM ramp, discharge, series and bypass switches |
 | railsc_seq | rtl/railsc_seq.sv | synchronises en, releases the soft-start, counts the 64-cycle ramp, schedules the pgood checks, raises pgood |
-| railsc | spice/railsc.sp | top level with the sequencer's kit output buffers and the estimated wire loads between blocks |
+| railsc | spice/railsc.sp | top level with the sequencer's kit output buffers and the estimated wire loads between blocks; its core brings out a supply pin for each of the stage, clock generator, comparator and light-load block, which the macro joins at vin |
 
 The stage's layout is 569.2 x 458.0 um (railsc_stage.area_um2 of 260,694 um2 from LVS in `signoff run signoff/railsc_stage.toml`, in the CI run on commit 836af2d, extracted layout), with C1 and C2 on the left, the decoupling MIM over its PMOS on the right and the switch strip along the lower edge.
 
@@ -103,18 +105,19 @@ While you design, `signoff sim signoff/railsc.toml BENCH --corner tt --samples 0
 | Bench | Figures |
 |---|---|
 | regulation | vout_mean_mv, the mean over whole toggle cycles after 2.5 us (the mean to the end of the record if the stage no longer toggles), processor load of iload (200 uA unless a row sets it) |
-| efficiency | efficiency_pct at 300 uA between toggles into phase 1 at least 1.3 us apart, ending where vout is nearest its start, with the stored energy corrected |
+| efficiency | efficiency_pct between toggles into phase 1 at least 1.3 us apart with the stored energy corrected, at 300 uA ending where vout is nearest its start, and up to 100 uA stopping at the first toggle that closes the window; the input current of the stage, clock generator, comparator and light-load block (iin_stage_ua and so on); clk_pin_ff, the charge that each rising clock edge draws over vdd |
 | wake | wake_us from en to the last rise through 475 mV after which vout stays above, peak_iin_ma, pgood_us from en to pgood, pgood_vout_min_mv after pgood |
-| loadstep | undershoot_mv for a 20 to 400 uA step with a 2 ns edge, settled_mean_mv from 0.5 us after it |
+| loadstep | undershoot_mv for a 20 to 400 uA step with a 2 ns edge, put 10 ns after a decision of the light-load mode, the decision interval in force (interval_ns) and the step's delay after that decision, settled_mean_mv from 0.5 us after it |
 | shutdown | iin_ua with en low and clk running, sequencer on kit transistors |
-| idle | iin_ua with no load from 2.2 to 2.6 us, over whole toggle cycles, or whole clock periods when the stage does not toggle, sequencer on kit transistors |
-| comparator | threshold_mv, threshold_check_mv, energy_fj, tdec_1mv_ns, tclk_req_20mv_ns, tcheck_20mv_ns |
+| idle | iin_ua with no load from 2.2 to 2.6 us, over whole toggle cycles, or whole clock periods when the stage does not toggle, sequencer on kit transistors; iin_light_ua, the same figure printed only when the light-load mode held through the window |
+| comparator | threshold_mv, threshold_check_mv, energy_fj, tdec_1mv_ns, tclk_req_20mv_ns, tcheck_20mv_ns, energy_above_fj (15 mV above the trip point), energy_below_fj (a request) and the split of an above decision between clock, tail and logic |
+| lightload | engage_decisions, interval_ns, the times to leave the mode on req, pgood and en, energy_fj a 50 MHz cycle in light-load mode and energy_full_fj at the full rate, with the comparator's clock gate as the load of decide |
 | stage | vout at three toggle rates open loop, ro_ohm, egate_pj, cb1_pct and cb2_pct, cout_pf, skew_ps |
 | clkgen | dead12_ns and dead21_ns at the switch gates, skew_ns, toggle_errors, reset_errors, shutdown_na |
 | softstart | tau_us, ref_final_mv |
 | comparator_noise | noise_uv, the input-referred noise estimated by .noise at a frozen mid-integration bias over 1/(2 Tint), with the MOS and resistor shares |
 | sequencer_leakage | leakage_na of the sequencer on kit transistors after pgood, pgood_us |
-| model | efficiency_min_pct from 100 to 400 uA at 1.8 V and agreement_pp with the whole-circuit efficiency deck at 300 uA, from the stage, comparator, clkgen, comparator_noise and sequencer_leakage decks run at the same corner (railsc/model_bench.py) |
+| model | efficiency_min_pct from 100 to 400 uA at 1.8 V, agreement_pp with the whole-circuit efficiency deck at 300 uA, efficiency_10u_pct, and at tt agreement_10u_pp with the efficiency deck at 10 uA, from the stage, comparator, clkgen, lightload, comparator_noise and sequencer_leakage decks run at the same corner (railsc/model_bench.py) |
 | sequencer | failures of the Verilator testbench and unknown_outputs of the Icarus reset test (scripts/sequencer_bench.sh) |
 | flow | setup_slack_ns, hold_slack_ns and violations of the sequencer routed by the OpenROAD flow on sky130_fd_sc_hd (scripts/flow.sh) |
 

@@ -366,3 +366,107 @@ In attempts 5 and 6 light rose at 645.4 ns at ss_cold, 10 ns after slot, because
 **The edge samples failed their own check.** A sample of run near 0 V can read slightly below zero, so a sentinel of -1 marked good samples as failed and the edge figures were not printed. The sentinels are now -9. Element assignment of a comparison (`let decided[index] = at_rise > half`) also stored the raw value, so the deck stores the sampled voltages and compares them where they are used.
 
 **Long clock devices did not help.** Drawing bit 0's clocked stage-two devices at l=0.4 left the bit 0 energy unchanged (16.4 against 16.3 fJ), so the clock-edge crowbar current is small. Drawing the clocked PMOS devices of bit 0 at l=0.15 instead of 0.25 saved 0.4 fJ at tt.
+
+## Comparator energy for light-load mode
+
+In light-load mode almost every decision reads above, so the energy that vin supplies for such a decision sets the efficiency at 10 uA. The budget is 150 fJ at tt with the clock pins on the pad clock and decide on the run side of the clock gate. The comparator now draws 149.2 fJ for a decision 15 mV above its trip point, against 214.4 fJ for the landed design, with every length still 0.6 um.
+
+### Energy figures of the comparator bench
+
+The bench drives clk from the pad source through 100 ohm with 200 ps edges and ties decide to run. After the ramp that finds the trip point and the alternating steps, it holds inp for runs of like decisions and takes the mean vin energy of the last five decisions of each run. The first three decisions of a run are left out, so that the hold latch and the reference have settled.
+
+| Figure | Decisions |
+|---|---|
+| energy_fj | ten alternating decisions, 5 mV each way of the trip point (unchanged, the model reads it) |
+| energy_above_fj | eight decisions 15 mV above the trip point, which is where the rail sits on average at 10 uA and tt |
+| energy_above_40mv_fj | six decisions 40 mV above |
+| energy_below_fj | six decisions 20 mV below, each a request |
+| energy_clock_fj | share of energy_above_fj drawn through the clock gate pull-ups and the eval and latch reset inverters |
+| energy_tail_fj | share drawn through the recharge switches of ctail and ctailcheck |
+| energy_logic_fj | share drawn through the output, request, force and hold gates and the check controls |
+| energy_other_fj | the rest, printed only when it exceeds 2% of energy_above_fj |
+
+Each share is the channel current of the group's PMOS whose source sits on vin, integrated over the same five whole periods. ngspice reports a kit MOS's id at whichever pin is its drain at the time, so the bench multiplies it by the sign of vds to get the current that leaves vin. Over whole periods the displacement currents cancel, and the shares add up to the vin charge within 0.1 fJ at every corner. The other PMOS reach vin only through their wells or have every pin on vin.
+
+The integration and latch nodes have no share of their own. They are charged only from ctail, and ctail is refilled from vin only through its recharge switch, so their charge and the tail's are one charge. energy_tail_fj is therefore the energy of the integration nodes, the latch nodes and common together. Every new measure starts from a value that a valid result cannot take, and nothing is printed from it when it fails.
+
+Note that the ten alternating decisions behind energy_fj are 5 mV decisions, as in the landed bench, not 20 mV ones.
+
+### Where the energy went
+
+In the landed design a decision 15 mV above drew 113 fJ through the clock path (47 fJ into reset, 44 fJ into eval, 23 fJ into latchreset), 92 fJ through the tail and 10 fJ through the output logic (aboveb toggles in every decision). The changes below remove the logic share, cut the clock share by about 30 fJ and the tail share by about 25 fJ.
+
+| Part | Change | Reason |
+|---|---|---|
+| Clock gate | G1, G2 at 0.42 um, E2 and E3 at 0.42 um | the loads on reset and eval are smaller |
+| Latch reset | E3 in a stack of two with the always-on E5 | releases the latch later, which holds the trip points with the lighter eval |
+| Tail | ctail 7.5 x 7.5 um (about 120 fF), tail switch T2 at 1.4 um | less charge per decision, less gate on reset |
+| Latch | PMOS 0.42 um with their wells on vin, NMOS 0.42 um | less load on dp and dn, and xp and xn stay about 0.15 V higher through the reset |
+| Check switches | S1, S2 at 1.0 um | less load on xp and xn, and they set the check trip point with S3 |
+| Forced request | eval reaches the force gate through a pass gate that is open only while check is high | eval sees two junctions instead of two gates in regulation decisions |
+| Hold latch | dn sets aboveb low directly, above is an inverter of aboveb | a run of decisions above moves only dn |
+
+### Attempts
+
+Every row comes from `signoff sim signoff/railsc.toml comparator --corner CORNER --samples 0` with CORNER tt, ss_cold and ff_hot, on the schematic. The check column gives the regulation threshold less the check threshold, which must lie between 28 and 35 mV.
+
+| Attempt | Change | energy_above_fj, tt | energy_fj, tt | Threshold tt / ss_cold / ff_hot (mV) | Check below regulation tt / ss_cold / ff_hot (mV) | tcheck_20mv_ns, ss_cold | tclk_req_20mv_ns, tt / ss_cold |
+|---|---|---|---|---|---|---|---|
+| 0 | landed design | 214.4 | 276.95 | 16.79 / 11.24 / 22.65 | 34.7 / 29.5 / 28.1 | 8.93 | 4.23 / 7.34 |
+| 1 | sizes only: clock gate, eval inverter, tail switch 1.4 um, ctail 8 x 8 um, smaller latch with its PMOS wells on vin, S1 and S2 at 1.0 um | 172.5 | 234.30 | 16.02 / 12.04 / 20.99 | 35.6 / 34.9 / 34.3 | 8.40 | 4.47 / 7.47 |
+| 2 | as 1, with the latch reset taken from reset and the force gate fed through a pass gate | 145.3 | 206.87 | 14.99 / 12.00 / 12.73 | 43.6 / 36.8 / no check flip | 8.69 | 4.90 / 7.60 |
+| 3 | as 2, with the latch reset inverter back and its pull-down in a stack of two | 164.5 | 226.25 | 15.02 / 11.55 / 19.63 | 31.6 / 32.4 / 29.0 | 8.37 | 4.50 / 7.47 |
+| 4 | as 3, latch PMOS at 0.42 um, hold latch set straight from dn | 152.3 | 228.08 | 4.33 / 4.64 / 2.18 | 23.4 / 26.0 / 13.0 | 8.27 | 4.49 / 6.92 |
+| 5 | as 4, with dn's PMOS load moved to vin, the hold stack at 0.84 um and ctail 7.5 x 7.5 um | 149.2 | 216.47 | 15.49 / 11.04 / 20.52 | 34.2 / 31.9 / 30.5 | 8.47 | 4.83 / 7.63 |
+
+Attempt 5 is the design. The sizes between the attempts were chosen from short decks of the comparator alone at tt and ss_cold, which gave the energy split and the 20 mV delays of each candidate.
+
+#### Sizes alone stop near 170 fJ
+
+Attempt 1 kept the topology and reached 172.5 fJ. Every further cut of ctail, T1 or T2 traded about 4 fJ for 0.4 ns of request delay at ss_cold, so 150 fJ would have cost about 2 ns there. The check also sat 35.6 mV under the regulation threshold at tt, over the 35 mV limit, because the narrower drain switches of attempt 1 were not yet balanced by the smaller tail. You can move the check trip point up with narrower check switches. S3 acts strongly: in a trial run of the bench, S3 at 3 um with S1 and S2 at 0.6 um moved it up by 6 to 11 mV.
+
+#### The latch must be released after the tail switch
+
+Attempt 2 drove the latch reset devices from reset and removed the eval to latchreset inverter, which saved about 19 fJ. The tail switch and the latch were then released together, so the latch decided on its own imbalance before the pair had integrated. The regulation threshold at ff_hot fell from 21 to 12.7 mV and the check search found no flip there. Attempt 3 restored the inverter and slowed its pull-down with a second, always-on NMOS in series. The pass-gate force gate alone had already moved ff_hot 2.8 mV lower by speeding eval, and the stack brought 1.4 mV of that back.
+
+#### dn and dp must see the same load
+
+Attempt 4 set the hold latch from dn directly. This removed the aboveb inverter, whose output toggled in every decision above, and saved 10 fJ. The trip point then fell to 2 to 5 mV at every corner, and at ff_hot a run of decisions above drew 87 fJ in the logic, which points to the hold latch flipping and setting again in each decision. The cause was the PMOS on dn. Its source sat on the floating node between it and the PMOS gated by above, so its gate capacitance was lower than that of Q2, whose source is on vin, and dn rose faster than dp. With the two PMOS swapped, so that H5's source is on vin as Q2's, the trip points came back to within 0.9 mV of attempt 3.
+
+### Final design at the corners
+
+| Figure | tt | ss_cold | ff_hot | Landed tt / ss_cold / ff_hot |
+|---|---|---|---|---|
+| threshold_mv | 15.49 | 11.04 | 20.52 | 16.79 / 11.24 / 22.65 |
+| threshold_check_mv | -18.66 | -20.83 | -9.99 | -17.92 / -18.22 / -5.44 |
+| tcheck_20mv_ns | 5.29 | 8.47 | 4.57 | 5.06 / 8.93 / 4.04 |
+| tclk_req_20mv_ns | 4.83 | 7.63 | 4.30 | 4.23 / 7.34 / 3.43 |
+| tdec_1mv_ns | not printed | not printed | 7.54 | 7.80 / not printed / 5.13 |
+| energy_fj | 216.47 | 146.75 | 264.15 | 276.95 / 209.40 / 343.09 |
+| energy_above_fj | 149.17 | 112.55 | 185.30 | 214.43 / 159.19 / 271.48 |
+| energy_above_40mv_fj | 147.50 | 111.61 | 183.47 | 211.81 / 158.34 / 267.67 |
+| energy_below_fj | 223.86 | 179.48 | 271.69 | 273.00 / 214.21 / 337.00 |
+| energy_clock_fj | 82.39 | 71.65 | 94.64 | 113.16 / 97.46 / 131.31 |
+| energy_tail_fj | 66.76 | 40.81 | 90.61 | 91.81 / 53.89 / 127.16 |
+| energy_logic_fj | -0.02 | -0.01 | 0.01 | 9.55 / 7.94 / 13.01 |
+
+The 1 mV decision below no longer finishes while clk is high at tt. Its request rises 11.0 ns after the rising edge, 1.0 ns after the falling edge, and the delayed latch reset holds it for 1.7 ns, so the clock generator still sees a whole pulse. The decision above takes 9.2 ns.
+
+Over 8 mismatch samples at tt (`signoff sim -j 2 signoff/railsc.toml comparator --corner tt --samples 8`) the regulation threshold lies between 7.6 and 18.9 mV (sigma 3.55 mV) and the check threshold between -26.1 and -16.7 mV (sigma 3.03 mV). The landed design gave 15.8 to 25.6 mV (sigma 3.91 mV) and -19.9 to -9.5 mV (sigma 3.57 mV) with the same command. The device list changed, so each sample draws differently and only the spread compares. The mean output at 200 uA follows the threshold at about 505 mV plus the threshold, so the lowest sample puts it near 512 mV against the 470 mV limit of vout_mean_mismatch, and the valley about 495 mV, 20 mV over the 475 mV of wake_mismatch. Those two rows were not run.
+
+`signoff sim signoff/railsc.toml comparator_noise --corner tt --samples 0` gives 366 uV against 296 uV for the landed design, because the integration window is shorter (1.06 ns against 1.30 ns) with less pair current (11.7 uA against 18.1 uA). Three sigma is 1.1 mV, within the 1.5 mV of the valley budget. The noise bench lists every device, so its device lists follow the new netlist.
+
+### Whole circuit
+
+In these decks decide is still tied to run, so they show that the comparator regulates and they show no light-load saving.
+
+| Command | Figure | Value | Limit or landed |
+|---|---|---|---|
+| `signoff sim signoff/railsc.toml wake --corner ss_cold --samples 0 --at vdd=1.7 --at iload=400e-6 --at temp=-20` | pgood_us, pgood_vout_min_mv | 1.651, 487.3 | at most 2, at least 475 |
+| same at temp=85 | pgood_us, pgood_vout_min_mv | 1.651, 492.7 | at most 2, at least 475 |
+| `signoff sim signoff/railsc.toml wake --corner ff_hot --samples 0 --at vdd=1.7 --at iload=400e-6 --at temp=-20` | pgood_us, pgood_vout_min_mv | 1.651, 482.3 | at most 2, at least 475 |
+| same at temp=85 | pgood_us, pgood_vout_min_mv | 1.651, 487.1 | at most 2, at least 475 |
+| `signoff sim signoff/railsc.toml regulation --corner ff_hot --samples 0 --at vdd=1.9 --at iload=10e-6` | vout_mean_mv | 536.3 | under 560 |
+| `signoff sim signoff/railsc.toml idle --corner tt --samples 0` | iin_ua | not measured | 5.88 |
+
+The idle run gives no figure. With no load the stage does not toggle after 2.2 us, and the post script accepts a window without toggles only while vout is not falling. vout falls by 0.25 uV over the 20 clock periods, so the script stops, while the landed design's vout rose by 1.8 uV. The mean input current over those 20 clock periods, taken from the run's waves.txt with railsc.measure.average as the script does, is 4.10 uA, against 5.88 uA for the landed design read the same way. That value is not the row's figure.
