@@ -139,6 +139,8 @@ ngspice caps its internal step at the print step of `.tran`, so each deck's step
 
 Every deck now uses 500 ps except the load step, which uses 200 ps (68 s of CPU at tt on the schematic), because at 500 ps its undershoot moved by 1.5 mV on the schematic. That difference comes from a toggle 20 ns later before the step, which changes the charge on the output when the step arrives, so the load step is the deck most sensitive to the step cap. On the first efficiency deck, which stopped at 4 us, the 500 ps run read 0.32 points under the 50 ps run, because no end of the window lay within 2 mV of its starting vout. The deck now stops at 4.7 us, which holds a whole repeat of the toggle pattern to choose the end from. The peak input current at wake moved from 2.70 to 2.83 mA between the extracted 50 and 500 ps runs, which the 5 mA stretch row allows.
 
+The light-load decks stop as soon as their window closes. Up to 100 uA the efficiency deck stops at the first toggle into phase 1 at least 1.3 us after the window's opening edge, and the regulation deck up to 150 uA at the second toggle into phase 1 after 2.5 us, which closes one whole toggle cycle. The 10 uA regulation deck at 1.9 V and tt then stopped at 9.6 us instead of 15.5 us (`signoff sim signoff/railsc.toml regulation --corner tt --samples 0 --at iload=10e-6 --at vdd=1.9`, on the working tree before commit b4b5798). The load step now waits for a decision of the light-load mode, so it lands between 2.9 and 3.0 us.
+
 ## Measurements
 
 - The efficiency correction first took all 730 pF at vout as capacitance to vss, and moved the figure the wrong way on real records. The 450 pF of PMOS decoupling has its gate on vout and its channel on vin, so its energy falls as vout rises. The correction now takes 280 pF to vss and 450 pF to vin. It stays small because the window ends where vout is nearest its starting value, and on the extracted record at tt the 2.000 us window ends 0.003 mV from its start.
@@ -470,3 +472,29 @@ In these decks decide is still tied to run, so they show that the comparator reg
 | `signoff sim signoff/railsc.toml idle --corner tt --samples 0` | iin_ua | not measured | 5.88 |
 
 The idle run gives no figure. With no load the stage does not toggle after 2.2 us, and the post script accepts a window without toggles only while vout is not falling. vout falls by 0.25 uV over the 20 clock periods, so the script stops, while the landed design's vout rose by 1.8 uV. The mean input current over those 20 clock periods, taken from the run's waves.txt with railsc.measure.average as the script does, is 4.10 uA, against 5.88 uA for the landed design read the same way. That value is not the row's figure.
+
+## Light-load efficiency
+
+At 10 uA the input splits between the stage, which delivers the output and goes through one whole toggle cycle in about 4 us, and the control, which runs whatever the load. The efficiency deck senses the supply of the stage, the clock generator, the comparator and the light-load block apart (bench efficiency, figures iin_stage_ua and so on). Every row below is `signoff sim signoff/railsc.toml efficiency --corner tt --samples 0 --at iload=10e-6` at 1.8 V with the stage extracted, except the last, which is the CI run on commit b4b5798.
+
+| Attempt | Circuit | efficiency_pct | iin_ua | Stage / clock generator / comparator / light-load block (uA) |
+|---|---|---|---|---|
+| before | no light-load block, decide tied to run, comparator as landed | 29.39 | 9.99 | 3.77 / 0.20 / 6.02 / 0 |
+| 1 | light-load block as first drawn (45 fJ a cycle in its own bench with 10 fF on decide, 3 fF in the top level), comparator as landed | 41.45 | 7.12 | 3.79 / 0.21 / 2.04 / 1.08 |
+| 2 | block's second pass (34 fJ), comparator at 149 fJ a decision above, stage switches redrawn | 46.57 | 6.27 | 3.74 / 0.19 / 1.41 / 0.94 |
+
+efficiency_10u stays under its 50% by 3.4 points. The output takes 5.27 uW, the ideal 3:1 input 6.0 uW, and the control 4.4 uW of the 11.3 uW drawn. The model puts 2.4 uW of that into the comparator at 15.6 million decisions a second and 1.7 uW into the light-load block, which is more than twice its 0.75 uW budget. Closing the gap needs about 0.7 uW, for example the light-load block at its 15 fJ budget, or a comparator near 110 fJ a decision with every length at 0.6 um. Two attempts are recorded, so the row stands in signoff/pending with its best figure.
+
+The other light-load rows hold, with little margin: 60.31% at 30 uA against 60%, 66.72% at 100 uA against 65%, 1.92 uA at no load against 2 uA, and 48.61% and 40.41% at 10 uA at ss_cold and ff_hot against 40%. At ff_hot the stage draws 4.58 uA against 3.74 uA at tt for the same output, because its switches and decoupling leak at 85 C.
+
+## Model at light load
+
+The model's control term used to book one decision at the energy of a 5 mV decision on every clock edge, 13.8 uW at tt, more than the whole circuit drew at no load. It now counts decisions a second from the toggle rate. After each toggle the comparator decides on every edge for the eight decisions that engage the mode, and then on one edge in four until the next request, so with a toggle every T seconds
+
+    decisions a second = (8 + (T - 8 Tclk) / (4 Tclk)) / T,
+
+or 50 million where T is under 8 Tclk. Every toggle costs one request at the comparator bench's energy_below_fj, every other decision energy_above_fj, and the light-load block draws its energy_fj a clock cycle in the mode and energy_full_fj at the full rate, for the share of time in each. The engage count and the divide ratio come from the light-load bench's engage_decisions and interval_ns, so a block whose mode never engages gives the model 50 million decisions a second. In the CI run on commit b4b5798 the model reads 47.46% at 10 uA and tt against 46.57% on the transistors (agreement 0.89 points), 15.6 million decisions a second with 8.3% of the time at the full rate. It does not hold the leakage of the stage at 85 C, so at ff_hot it reads 45.3% at 10 uA where the transistors give 40.4%. The agreement at 10 uA is a row at tt alone.
+
+## Planted fault in the light-load block
+
+The mode_stuck patch wires run, in place of light_b, to the gate that forms decide, so decide follows run and the comparator decides on every clock edge, as a designer could do by taking the adjacent net. The light-load bench then sees no skipped edge, prints engage_decisions 24 and interval_ns 20, and the model books 50 million decisions a second. In the CI run on commit b4b5798 row model_efficiency_10u read 33.02% against at least 40% with the patch, against 47.46% without it.
