@@ -498,3 +498,9 @@ or 50 million where T is under 8 Tclk. Every toggle costs one request at the com
 ## Planted fault in the light-load block
 
 The mode_stuck patch wires run, in place of light_b, to the gate that forms decide, so decide follows run and the comparator decides on every clock edge, as a designer could do by taking the adjacent net. The light-load bench then sees no skipped edge, prints engage_decisions 24 and interval_ns 20, and the model books 50 million decisions a second. In the CI run on commit b4b5798 row model_efficiency_10u read 33.02% against at least 40% with the patch, against 47.46% without it.
+
+## Light-load benches and faults
+
+- The load step's interval_ns first measured back from the decision before the step to the last rise of decide before it. At ss_cold in the CI run on commit b4b5798 the mode had engaged just before that decision, so the previous rise lay before the last request and interval_ns read 237.6 ns. It now runs forward from that decision's enable to the next one, and read 79.97 ns at ss_cold in the CI run on commit d2e3f73 with the same undershoot (47.42 mV).
+- Adding decide to the comparator and the supply pins to the top level left the context of tests/faults/comparator_inputs_swapped.patch stale, so the patch no longer applied. It was regenerated against the new top level, and `patch --dry-run` now applies every patch under tests/faults.
+- A fault bench must print a figure, not stop. The light-load bench first printed no engage_decisions when the mode never engaged, which would have crashed the model bench under the mode_stuck fault. With no skipped edge it now prints the run of decisions it saw (24) and interval_ns 20.
