@@ -3,7 +3,9 @@
 
 * A PMOS that is off in shutdown with the supply across it is drawn at l=0.25, because
 * pfet_01v8 at l=0.15 leaks about 30 nA/um at ff_hot. The others are at l=0.15 to cut
-* the gate load on the count nodes. A diffusion between two gates of a stack has no
+* the gate load on the count nodes. The three such PMOS whose gates are second0, slot and
+* decide_b are at l=0.15 too, because those nodes switch in light mode, where each saves
+* about 0.3 fJ a cycle for about 12 nA of shutdown leakage at ff_hot. A diffusion between two gates of a stack has no
 * contact and is 0.21 um long, and two devices that share a contacted diffusion take
 * half of it each.
 
@@ -34,7 +36,7 @@ XM0CN second0 clk second0_foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 XM0DN second0_foot clear_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1218 pd=0.63 ps=1.42 ; minimum, opened by the clear
 XM0EP second0 clear_b vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 ; minimum, holds second0 high in the clear
 XM0FP count0_stack clk vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1218 pd=0.63 ps=1.42 ; minimum
-XM0GP count0 second0 count0_stack vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.0441 pd=1.42 ps=0.63 ; minimum, off in shutdown
+XM0GP count0 second0 count0_stack vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=0.63 ; minimum, short for less load on second0
 XM0FN count0 second0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 
 * Count bit 1 on the falling edge of count0
@@ -49,7 +51,7 @@ XM1DP slot first1 slot_stack vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609
 XM1CN slot count0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, count0 is low through the clear
 XM1EP slot clear_b vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 ; minimum, holds slot high in the clear
 XM1FP count1_stack count0 vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1218 pd=0.63 ps=1.42 ; minimum, on in shutdown so short for less load on count0
-XM1GP count1 slot count1_stack vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.0441 pd=1.42 ps=0.63 ; minimum, off in shutdown
+XM1GP count1 slot count1_stack vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=0.63 ; minimum, short for less load on slot
 XM1FN count1 slot vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 
 * Pass count1, first1 and slot to the latch inputs until light is set
@@ -116,7 +118,7 @@ XMD1P decide_b run vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0609 as=0.
 XMD2P decide_stack light_b vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0441 as=0.1218 pd=0.63 ps=1.42 ; minimum
 XMD3P decide_b slot decide_stack vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0441 pd=0.71 ps=0.63 ; minimum, no supply across it in shutdown so short for less load on slot
 XMD4N decide decide_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, about 9 fF has the clock-low phase to settle
-XMD4P decide decide_b vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, off in shutdown
+XMD4P decide decide_b vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, short for less load on decide_b
 
 * Add estimated wire loads
 CW1 clear_b vss 2f

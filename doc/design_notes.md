@@ -359,7 +359,45 @@ Each row below was run with `signoff sim signoff/railsc.toml lightload --corner 
 | 6 | XM1DP at l=0.15, less load on first1 | 33.80 | not printed | 40.51 | 40.35 |
 | 7 | light takes slot directly | 34.27 | 29.19 | 40.99 | 40.63 |
 
-In attempts 5 and 6 light rose at 645.4 ns at ss_cold, 10 ns after slot, because the pass device passed slot only to about 1 V. Every function figure still held, but light was low at the start of the light-mode energy window, so energy_fj was not printed. Attempt 7 is the block as committed.
+In attempts 5 and 6 light rose at 645.4 ns at ss_cold, 10 ns after slot, because the pass device passed slot only to about 1 V. Every function figure still held, but light was low at the start of the light-mode energy window, so energy_fj was not printed.
+
+The comparator was cut to 149 fJ after attempt 7, which also lightened decide's load, and with it the block of attempt 7 reads 32.89, 28.03 and 39.39 fJ at tt, ss_cold and ff_hot (energy_full_fj 40.62 at tt). Attempt 8 is measured against those figures, with the same command, and is the block as committed.
+
+| Attempt | Change | energy_fj tt | energy_fj ss_cold | energy_fj ff_hot | energy_full_fj tt |
+|---|---|---|---|---|---|
+| 8 | XM0GP, XM1GP and XMD4P at l=0.15, less load on second0, slot and decide_b | 31.88 | 27.61 | 38.63 | 40.01 |
+
+Every function figure of attempt 8 is the same as before at the three corners. Its shutdown_na rises from 2.58 to 14.85 nA at ff_hot, because the three PMOS leak with vin across them in shutdown.
+
+### Where the energy sits
+
+A scratch copy of bench lightload at tt, with each group of the attempt 8 block on its own zero-volt sense, gave the split below over the same light-mode window. The scratch decks are not part of the project.
+
+| Part at tt, light mode | fJ a cycle |
+|---|---|
+| Bit 0, first stage (first0) | 2.8 |
+| Bit 0, second stage (second0) | 4.3 |
+| Bit 0, third stage (count0, which carries four clock gates of bit 1 and 1 fF of wire) | 7.6 |
+| Bit 1 (first1, slot, count1) | 1.6, 4.7 and 2.7 |
+| decide gate (decide_b) | 2.6 |
+| decide inverter, of which 5.0 fJ charges decide's load | 5.6 |
+
+Bit 0 alone spends about as much as the 15 fJ budget of the whole block. Each of its three nodes rises once every two clock cycles, as in any single-phase toggle stage, and count0 cannot shed the clock gates of bit 1. The charge of decide's load, the comparator's clock gate (two gates at l=0.6) and 3 fF of wire, is another 5 fJ. A divide-by-four at the full swing of vin therefore stays near 30 fJ with this decide load, whatever the sizing.
+
+### Lower swing for the counter
+
+A lower swing is the remaining way to cut the counter. A scratch copy of the block ran bit 0 and bit 1 from an ideal rail (not a circuit of the project), with the latches and the decide gate left on vin, and the rail's charge was booked at vin, as a source follower from vin would draw it.
+
+| Transistors, rail | Counter on the rail, at vin (fJ) | Rest of the block from vin (fJ) | Function |
+|---|---|---|---|
+| tt, 1.8 V, 1.1 V | 14.27 | 14.31 | engage 8, interval 80 ns |
+| tt, 1.8 V, 1.0 V | 12.82 | 23.34 | engage 8, interval 80 ns |
+| ss, -20 C, 1.7 V, 1.1 V | 12.88 | 7.36 | engage 8, interval 80 ns |
+| ss, -20 C, 1.7 V, 1.0 V | 11.60 | 8.51 | engage 8, interval 80 ns |
+| ss, -20 C, 1.7 V, 0.85 V | 9.32 | 14.40 | engage_decisions 6 and no interval, so the divider fails |
+
+The counter's own share falls from 23.7 to 14.3 fJ at 1.1 V, but the rest of the block rises from 8.2 to 14.3 fJ, because slot then reaches the PMOS of the decide gate 0.7 V short of vin and the gate draws current through it. A level shifter on slot is therefore needed, and a cross-coupled one draws contention current on each of its two edges every four cycles. A follower from vin gives about vin less one body-affected NMOS threshold, near 0.85 V with the ss transistors at -20 C and 1.7 V, where the counter no longer divides. The best case, a rail held at 1.1 V or more at every corner and a level shifter that costs no more than the present decide gate, is about 23 fJ at tt, which would leave efficiency_10u near 49%. It was not built.
+
 
 ### Problems found
 
@@ -475,15 +513,37 @@ The idle run gives no figure. With no load the stage does not toggle after 2.2 u
 
 ## Light-load efficiency
 
-At 10 uA the input splits between the stage, which delivers the output and goes through one whole toggle cycle in about 4 us, and the control, which runs whatever the load. The efficiency deck senses the supply of the stage, the clock generator, the comparator and the light-load block apart (bench efficiency, figures iin_stage_ua and so on). Every row below is `signoff sim signoff/railsc.toml efficiency --corner tt --samples 0 --at iload=10e-6` at 1.8 V with the stage extracted, except the last, which is the CI run on commit b4b5798.
+At 10 uA the input splits between the stage, which delivers the output and goes through one whole toggle cycle in about 4 us, and the control, which runs whatever the load. The efficiency deck senses the supply of the stage, the clock generator, the comparator and the light-load block apart (bench efficiency, figures iin_stage_ua and so on). Every row below is `signoff sim signoff/railsc.toml efficiency --corner tt --samples 0 --at iload=10e-6` at 1.8 V with the stage extracted. Row 2 is the CI run on commit b4b5798, which the same command gave again on commit 53b6607 (cpu_s 447), and row 3 is the same command on the working tree of the next commit.
 
 | Attempt | Circuit | efficiency_pct | iin_ua | Stage / clock generator / comparator / light-load block (uA) |
 |---|---|---|---|---|
 | before | no light-load block, decide tied to run, comparator as landed | 29.39 | 9.99 | 3.77 / 0.20 / 6.02 / 0 |
 | 1 | light-load block as first drawn (45 fJ a cycle in its own bench with 10 fF on decide, 3 fF in the top level), comparator as landed | 41.45 | 7.12 | 3.79 / 0.21 / 2.04 / 1.08 |
 | 2 | block's second pass (34 fJ), comparator at 149 fJ a decision above, stage switches redrawn | 46.57 | 6.27 | 3.74 / 0.19 / 1.41 / 0.94 |
+| 3 | block of attempt 8 above (31.9 fJ), comparator unchanged | 46.75 | 6.25 | 3.74 / 0.19 / 1.41 / 0.91 |
 
-efficiency_10u stays under its 50% by 3.4 points. The output takes 5.27 uW, the ideal 3:1 input 6.0 uW, and the control 4.4 uW of the 11.3 uW drawn. The model puts 2.4 uW of that into the comparator at 15.6 million decisions a second and 1.7 uW into the light-load block, which is more than twice its 0.75 uW budget. Closing the gap needs about 0.7 uW, for example the light-load block at its 15 fJ budget, or a comparator near 110 fJ a decision with every length at 0.6 um. Two attempts are recorded, so the row stands in signoff/pending with its best figure.
+efficiency_10u stays under its 50% by 3.3 points. The output takes 5.27 uW, the ideal 3:1 input 6.0 uW, and the control 4.5 uW of the 11.2 uW drawn. 50% allows 10.55 uW, so the input must fall by 0.39 uA. Each fJ a clock cycle of the light-load block is worth 0.028 uA, and each fJ of a comparator decision 0.0087 uA at 15.6 million decisions a second. With the comparator at 149 fJ the block would have to reach about 18 fJ, and with the block at 32 fJ the comparator would have to reach about 105 fJ.
+
+### Third attempt
+
+The third attempt took both paths.
+
+- **Light-load block.** Attempt 8 above saves 1.0 fJ a cycle and gives 46.75% (row 3). The split under Where the energy sits shows why no sizing reaches 18 fJ, and the lower swing under Lower swing for the counter would reach about 23 fJ at best and fails at ss_cold with a follower rail.
+- **Comparator.** Scratch copies of the comparator were run with `signoff sim signoff/railsc.toml comparator --corner CORNER --samples 0` at tt, ss_cold and ff_hot, each held to the trip points of the design within 1.5 mV, a check gap of 28 to 35 mV, tcheck_20mv_ns at most 8.6 ns and tclk_req_20mv_ns at most 8.0 ns at ss_cold. No candidate held them all, so the comparator is unchanged.
+
+| Comparator candidate | energy_above_fj tt | Threshold tt / ss_cold / ff_hot (mV) | Check gap tt / ss_cold / ff_hot (mV) | Result |
+|---|---|---|---|---|
+| design | 149.17 | 15.49 / 11.04 / 20.52 | 34.15 / 31.87 / 30.51 | |
+| R3 removed | 146.04 | 14.54 / 11.05 / 16.25 | 33.16 / 32.38 / 27.71 | ff_hot threshold 4.3 mV low, gap under 28 mV |
+| E3 to E5 replaced by a poly resistor from reset to latchreset (l=30) | 136.56 | 16.05 / 11.06 / 19.56 | 37.71 / 36.97 / 33.19 | gap over 35 mV at tt and ss_cold |
+| as above, l=20 | 135.37 | 13.60 / 10.56 / 13.81 | 41.23 / 38.97 / 35.35 | the latch released earlier, ff_hot threshold 6.7 mV low |
+| l=30, S1 and S2 at 0.7 um | 136.46 | 16.05 / 11.56 / 19.56 | 36.27 / 35.53 / 30.25 | gap over 35 mV at tt and ss_cold |
+| l=30, S1 and S2 at 0.7 um, S3 at 5.0 um | 136.42 | 16.05 / 11.06 / 19.56 | 35.27 / 34.18 / 28.28 | gap 0.27 mV over 35 mV at tt |
+| l=33, S1 and S2 at 0.7 um, S3 at 5.7 um | 136.90 | 17.02 / 11.56 / 20.95 | 35.76 / 34.08 / 30.19 | tt threshold 1.53 mV high, gap over 35 mV at tt |
+
+The resistor candidates used res_xhigh_po, which this design avoids, so even the closest of them would have had to move to res_high_po. Sizing alone was screened in a short deck of the comparator alone at tt and ss_cold. T1 at 0.42 um saves 7.4 fJ, but ctail then starts a decision 16 mV short at tt and 19 mV short at ss_cold. T2 at 1.0 um saves 3.3 fJ for 0.32 ns of request delay at ss_cold, and ctail at 7 x 7 um 4.2 fJ for 0.53 ns. Every sizing step costs 8 to 13 fJ per ns of request delay at ss_cold, where only 0.37 ns is left, so sizing reaches neither 10 fJ nor the 105 fJ that the row needs.
+
+Three attempts are recorded, with 41.45%, 46.57% and 46.75%. With the counter at the full swing of vin, a 0.6 um comparator and the mode's eight full-rate decisions after each request, efficiency_10u is out of reach, and it stands in signoff/pending with its best figure.
 
 The other light-load rows hold, with little margin: 60.31% at 30 uA against 60%, 66.72% at 100 uA against 65%, 1.92 uA at no load against 2 uA, and 48.61% and 40.41% at 10 uA at ss_cold and ff_hot against 40%. At ff_hot the stage draws 4.58 uA against 3.74 uA at tt for the same output, because its switches and decoupling leak at 85 C.
 
