@@ -39,32 +39,29 @@ Xload load 0 processor iavg={iload}
 
 .control
 if light > 0
-  * run to tsettle, then on to the window's opening edge
+  * run to tsettle and on to the window's opening toggle into phase 1, then
+  * at least span further and on to the closing one
   stop when time > $&tsettle
   run
   delete all
-  if v(xdut.p1)[length(time) - 1] > $&vhalf
-    stop when v(xdut.p1) < $&vhalf
+  let edges = 0
+  while edges < 2
+    if v(xdut.p1)[length(time) - 1] > $&vhalf
+      stop when v(xdut.p1) < $&vhalf
+      resume
+      delete all
+    end
+    stop when v(xdut.p1) > $&vhalf
     resume
     delete all
+    let edges = edges + 1
+    if edges < 2
+      let closing = time[length(time) - 1] + span
+      stop when time > $&closing
+      resume
+      delete all
+    end
   end
-  stop when v(xdut.p1) > $&vhalf
-  resume
-  delete all
-
-  * run at least span further, then on to the next toggle into phase 1
-  let closing = time[length(time) - 1] + span
-  stop when time > $&closing
-  resume
-  delete all
-  if v(xdut.p1)[length(time) - 1] > $&vhalf
-    stop when v(xdut.p1) < $&vhalf
-    resume
-    delete all
-  end
-  stop when v(xdut.p1) > $&vhalf
-  resume
-  delete all
 
   * take a few more points past the closing edge
   let tail = time[length(time) - 1] + 2n

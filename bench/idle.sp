@@ -3,8 +3,8 @@ Railsc idle current bench
 * pgood comes by 2.1 us, 2 us after en, and the window opens 0.1 us later,
 * once the sequencer is quiet. It then holds 20 clock periods. With no load
 * the stage may not toggle at all after the wake, so the post script takes
-* whole toggle cycles if there are any, and otherwise checks that vout is not
-* falling towards a toggle beyond the record.
+* whole toggle cycles if there are any, and otherwise books at vin the charge
+* that vout loses towards a toggle beyond the record.
 .param tstop=2.6u
 
 .include $ROOT/build/synth/railsc_seq.spice

@@ -47,7 +47,7 @@ stop when v(xdut.xcore.decide) > $&vhalf
 resume
 delete all
 let enabled = time[length(time) - 1]
-let decision = 20n * ceil(enabled / 20n)
+let decision = clock_period * ceil(enabled / clock_period)
 let tstep = decision + 10n
 let tramp = tstep + 2n
 alter @vstep[pwl] = [ 0 20u $&tstep 20u $&tramp 400u ]

@@ -3,7 +3,10 @@
 * supply, clock and reference through their source impedances
 Vsupply supply 0 {vdd}
 Rsupply supply vin 1
-Vclock clock_drive 0 pulse(0 {vdd} 0 200p 200p 9.8n 20n)
+* The period is also a vector for the control sections that count clock edges.
+.param clock_period=20n
+.csparam clock_period={clock_period}
+Vclock clock_drive 0 pulse(0 {vdd} 0 200p 200p {clock_period/2 - 200p} {clock_period})
 Rclock clock_drive clk 100
 Vreference reference 0 0.5
 Rreference reference vref 10k

@@ -250,13 +250,19 @@ def least_after(time, signal, start):
     return float(min(np.interp(start, time, signal), np.min(signal[later])))
 
 
-def idle_current(time, iin, vout, phase1, start, level, clock_period):
+def idle_current(time, iin, vout, phase1, start, level, clock_period, capacitance):
     """Mean input current after start, and the number of whole toggle cycles it spans.
 
     With two toggles into phase 1 after start the mean runs between the first
     and the last. With no edge of phase 1 at all it runs over whole clock
-    periods from start, which is valid only while vout is not falling towards
-    the next toggle.
+    periods from start. If vout then falls towards the next toggle, the charge
+    that the output capacitance loses is booked at vin over the window,
+
+        I = mean(iin) + capacitance * dV / (0.8 T),
+
+    where dV is the fall between the means of the window's first and last
+    fifths, whose centres lie 0.8 T apart. A fall that books more than 1% of
+    the mean means the window is no steady state, and is refused.
     """
     time, iin, vout, phase1 = _check(time, iin, vout, phase1)
     if not time[0] <= start < time[-1]:
@@ -274,10 +280,20 @@ def idle_current(time, iin, vout, phase1, start, level, clock_period):
         raise WaveError(f"the window from {start:.4g} s holds no whole clock period")
     stop = start + periods * clock_period
 
+    if not capacitance > 0:
+        raise WaveError(f"the output capacitance of {capacitance:.4g} F must be positive")
+
     # Compare vout over the first and last fifth of the window
     fifth = (stop - start) / 5
     fall = average(time, vout, start, start + fifth) - average(time, vout, stop - fifth, stop)
-    if fall > 0:
+    mean = average(time, iin, start, stop)
+    if fall <= 0:
+        return mean, 0
+
+    # Book the charge lost towards the next toggle
+    lost = capacitance * fall / (0.8 * (stop - start))
+    if lost > 0.01 * mean:
         raise WaveError(f"no toggle after {start:.4g} s while vout falls by {1e6 * fall:.3g} uV, "
+                        f"which books {1e9 * lost:.3g} nA, over 1% of the mean, "
                         "so the next toggle lies beyond the record")
-    return average(time, iin, start, stop), 0
+    return mean + lost, 0

@@ -113,11 +113,12 @@ def idle(waves, args):
         raise WaveError(f"pgood rose at {1e6 * rise:.4g} us, later than {1e6 * IDLE_QUIET:.2g} us "
                         f"before the window's start at {1e6 * args.settle:.4g} us")
 
+    capacitance = args.capacitance_vss + args.capacitance_vin
     current, cycles = measure.idle_current(time, waves["iin"], waves["vout"], waves["p1"], args.settle, level,
-                                           CLOCK_PERIOD)
+                                           CLOCK_PERIOD, capacitance)
     if cycles == 0:
-        print(f"idle: no toggle of p1 after {1e6 * args.settle:.3g} us and vout is not falling, "
-              "so iin_ua is taken over whole clock periods", file=sys.stderr)
+        print(f"idle: no toggle of p1 after {1e6 * args.settle:.3g} us, so iin_ua is taken over whole clock "
+              "periods, with any charge that vout loses booked at vin", file=sys.stderr)
     figures = {"iin_ua": 1e6 * current, "toggle_cycles": cycles}
 
     # Repeat the current as the light-load figure only if the mode held through the window
@@ -154,9 +155,9 @@ def main(argv=None):
     parser.add_argument("--low", type=float, default=20e-6, help="load before the step, A")
     parser.add_argument("--high", type=float, default=400e-6, help="load after the step, A")
     parser.add_argument("--capacitance-vss", type=float, default=CAPACITANCE_TO_VSS,
-                        help="capacitance from vout to vss for the stored energy, F")
+                        help="capacitance from vout to vss, for the stored energy and the idle drift, F")
     parser.add_argument("--capacitance-vin", type=float, default=CAPACITANCE_TO_VIN,
-                        help="capacitance from vout to vin for the stored energy, F")
+                        help="capacitance from vout to vin, for the stored energy and the idle drift, F")
     args = parser.parse_args(argv)
 
     path = args.waves

@@ -8,6 +8,9 @@ from railsc.waves import WaveError
 
 from records import STORED_ENERGY_CASES, clock_pin, idle_record, stored_energy_record, toggles
 
+# Output capacitance of the whole-circuit benches, to vss and to vin
+OUTPUT_CAPACITANCE = 730e-12
+
 
 def square(time, period, high=1.8, delay=0.0):
     return np.where(((time - delay) % period) < period / 2, high, 0.0)
@@ -294,22 +297,37 @@ def test_least_after_ignores_what_comes_before(first, second):
 def test_idle_current_without_toggle_takes_whole_clock_periods():
     # 0.39 us from 2.2 us holds 19 whole periods; a partial one would read 5.51 uA.
     time, iin, vout, phase1 = idle_record(stop=2.59e-6)
-    current, cycles = measure.idle_current(time, iin, vout, phase1, 2.2e-6, 0.9, 20e-9)
+    current, cycles = measure.idle_current(time, iin, vout, phase1, 2.2e-6, 0.9, 20e-9, OUTPUT_CAPACITANCE)
     assert current == pytest.approx(5.5e-6, abs=2e-9)
     assert cycles == 0
 
 
-def test_idle_current_needs_vout_not_falling():
-    time, iin, vout, phase1 = idle_record(drift=-5e-3)
+def test_idle_current_books_a_small_fall_of_vout():
+    # A fall of 20 V/s on 730 pF loses 14.6 nA, booked on top of the 5.5 uA mean.
+    time, iin, vout, phase1 = idle_record(stop=2.59e-6, drift=-20.0)
+    current, cycles = measure.idle_current(time, iin, vout, phase1, 2.2e-6, 0.9, 20e-9, OUTPUT_CAPACITANCE)
+    assert current == pytest.approx(5.5e-6 + 14.6e-9, abs=1e-9)
+    assert cycles == 0
+
+
+def test_idle_current_refuses_a_large_fall_of_vout():
+    # 500 V/s books 0.37 uA, over 1% of the mean
+    time, iin, vout, phase1 = idle_record(drift=-500.0)
     with pytest.raises(WaveError, match="vout falls"):
-        measure.idle_current(time, iin, vout, phase1, 2.2e-6, 0.9, 20e-9)
+        measure.idle_current(time, iin, vout, phase1, 2.2e-6, 0.9, 20e-9, OUTPUT_CAPACITANCE)
+
+
+def test_idle_current_needs_a_capacitance():
+    time, iin, vout, phase1 = idle_record(drift=-20.0)
+    with pytest.raises(WaveError, match="must be positive"):
+        measure.idle_current(time, iin, vout, phase1, 2.2e-6, 0.9, 20e-9, 0.0)
 
 
 @pytest.mark.parametrize("edges", [(2.25e-6, 2.45e-6), (2.21e-6, 2.31e-6, 2.41e-6, 2.51e-6)])
 def test_idle_current_over_whole_toggle_cycles(edges):
     # One 0.2 pC toggle per cycle adds 1 uA at 0.2 us and 2 uA at 0.1 us a cycle.
     time, iin, vout, phase1 = idle_record(edges, drift=-5e-3)
-    current, cycles = measure.idle_current(time, iin, vout, phase1, 2.2e-6, 0.9, 20e-9)
+    current, cycles = measure.idle_current(time, iin, vout, phase1, 2.2e-6, 0.9, 20e-9, OUTPUT_CAPACITANCE)
     spacing = edges[1] - edges[0]
     assert current == pytest.approx(5.5e-6 + 0.2e-12 / spacing, abs=5e-9)
     assert cycles == len(edges) - 1
@@ -321,15 +339,15 @@ def test_idle_current_rejects_a_lone_toggle(rise, fall):
     time, iin, vout, _ = idle_record()
     phase1 = np.where((time > rise) & (time < fall), 1.8, 0.0)
     with pytest.raises(WaveError, match="no whole toggle cycle"):
-        measure.idle_current(time, iin, vout, phase1, 2.2e-6, 0.9, 20e-9)
+        measure.idle_current(time, iin, vout, phase1, 2.2e-6, 0.9, 20e-9, OUTPUT_CAPACITANCE)
 
 
 def test_idle_current_needs_a_window():
     time, iin, vout, phase1 = idle_record()
     with pytest.raises(WaveError, match="before the window"):
-        measure.idle_current(time, iin, vout, phase1, 2.7e-6, 0.9, 20e-9)
+        measure.idle_current(time, iin, vout, phase1, 2.7e-6, 0.9, 20e-9, OUTPUT_CAPACITANCE)
     with pytest.raises(WaveError, match="no whole clock period"):
-        measure.idle_current(time, iin, vout, phase1, 2.59e-6, 0.9, 20e-9)
+        measure.idle_current(time, iin, vout, phase1, 2.59e-6, 0.9, 20e-9, OUTPUT_CAPACITANCE)
 
 
 @pytest.mark.parametrize("values, expected", [((1.8, 1.8, 1.8, 1.8), True), ((0.0, 1.8, 1.8, 1.8), True),

@@ -117,7 +117,7 @@ While you design, `signoff sim signoff/railsc.toml BENCH --corner tt --samples 0
 | wake | wake_us from en to the last rise through 475 mV after which vout stays above, peak_iin_ma, pgood_us from en to pgood, pgood_vout_min_mv after pgood |
 | loadstep | undershoot_mv for a 20 to 400 uA step with a 2 ns edge, put 10 ns after a decision of the light-load mode, the decision interval in force (interval_ns) and the step's delay after that decision, settled_mean_mv from 0.5 us after it |
 | shutdown | iin_ua with en low and clk running, sequencer on kit transistors |
-| idle | iin_ua with no load from 2.2 to 2.6 us, over whole toggle cycles, or whole clock periods when the stage does not toggle, sequencer on kit transistors; iin_light_ua, the same figure printed only when the light-load mode held through the window |
+| idle | iin_ua with no load from 2.2 to 2.6 us, over whole toggle cycles, or whole clock periods with the charge that vout loses booked at vin when the stage does not toggle, sequencer on kit transistors; iin_light_ua, the same figure printed only when the light-load mode held through the window |
 | comparator | threshold_mv, threshold_check_mv, energy_fj, tdec_1mv_ns, tclk_req_20mv_ns, tcheck_20mv_ns, energy_above_fj (15 mV above the trip point), energy_below_fj (a request) and the split of an above decision between clock, tail and logic |
 | lightload | engage_decisions, interval_ns, the times to leave the mode on req, pgood and en, energy_fj a 50 MHz cycle in light-load mode and energy_full_fj at the full rate, with the comparator's clock gate as the load of decide |
 | stage | vout at three toggle rates open loop, ro_ohm, egate_pj, cb1_pct and cb2_pct, cout_pf, skew_ps |

@@ -232,6 +232,8 @@ The 2 pJ budget now holds at ss_cold (1.945 pJ). At 1.7 V it is missed by 0.02 p
 
 The other whole-circuit rows (regulation, wake, load step, idle and shutdown), the mismatch runs, the model bench and the crossings were not rerun on this layout.
 
+The CI run on commit d2e3f73 read 69.98% at 300 uA. With the light-load block of attempt 8 (Light-load mode block) the same row read 70.05% in the CI run on commit 2ff53a5, so the stretch row is met, by 0.05 points. The block draws 1.18 uA of the 124 uA input in that run, because between toggles at 300 uA it decides on every edge.
+
 ## Light-load mode block
 
 railsc_lightload (spice/railsc_lightload.sp) cuts the comparator's decision rate from 50 MHz to 12.5 MHz once the rail has needed no packet for eight decisions in a row. It drives the comparator's decide pin, which gates the run side of the comparator's clock gate, so the comparator's clock pins stay on the pad clock. The block is built from sky130_fd_pr__nfet_01v8 and pfet_01v8 devices only and has vin as its only supply.
@@ -563,4 +565,5 @@ The mode_stuck patch wires run, in place of light_b, to the gate that forms deci
 
 - The load step's interval_ns first measured back from the decision before the step to the last rise of decide before it. At ss_cold in the CI run on commit b4b5798 the mode had engaged just before that decision, so the previous rise lay before the last request and interval_ns read 237.6 ns. It now runs forward from that decision's enable to the next one, and read 79.97 ns at ss_cold in the CI run on commit d2e3f73 with the same undershoot (47.42 mV).
 - Adding decide to the comparator and the supply pins to the top level left the context of tests/faults/comparator_inputs_swapped.patch stale, so the patch no longer applied. It was regenerated against the new top level, and `patch --dry-run` now applies every patch under tests/faults.
+- With no load the idle deck's window holds no toggle, and the measurement used to refuse any window in which vout fell at all. Whether vout rises or falls there by a fraction of a microvolt is numerical detail, so the row's verdict hung on a sign. It failed that way once before (0.25 uV under Whole circuit in Comparator energy for light-load mode), and again in the CI run on commit 2ff53a5, where vout fell by 0.018 uV over the 20 clock periods and idle_current and idle_current_light had no figure. The measurement now books the charge that the output capacitance loses at vin, with the 730 pF to vss and to vin that the efficiency deck's stored-energy correction uses, and refuses the window only where that booking exceeds 1% of the mean. For the record of 2ff53a5 it books 0.041 nA on a mean of 1.902 uA. Booking the charge at vin rather than through the 3:1 stage overstates it, so the figure errs high.
 - A fault bench must print a figure, not stop. The light-load bench first printed no engage_decisions when the mode never engaged, which would have crashed the model bench under the mode_stuck fault. With no skipped edge it now prints the run of decisions it saw (24) and interval_ns 20.
