@@ -5,9 +5,9 @@
 * pfet_01v8 at l=0.15 leaks about 30 nA/um at ff_hot. The others are at l=0.15 to cut
 * the gate load on the count nodes. The three such PMOS whose gates are second0, slot and
 * decide_b are at l=0.15 too, because those nodes switch in light mode, where each saves
-* about 0.3 fJ a cycle for about 12 nA of shutdown leakage at ff_hot. A diffusion between two gates of a stack has no
-* contact and is 0.21 um long, and two devices that share a contacted diffusion take
-* half of it each.
+* about 0.3 fJ a cycle for about 12 nA of shutdown leakage at ff_hot. A diffusion between
+* two gates of a stack has no contact and is 0.21 um long, and two devices that share a
+* contacted diffusion take half of it each.
 
 * Invert pgood for the clear
 XMPN pgood_b pgood vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static input

@@ -31,7 +31,7 @@ clk ----->|                                              |---> pgood
 | railsc_seq | rtl/railsc_seq.sv | synchronises en, releases the soft-start, counts the 64-cycle ramp, schedules the pgood checks, raises pgood |
 | railsc | spice/railsc.sp | top level with the sequencer's kit output buffers and the estimated wire loads between blocks; its core brings out a supply pin for each of the stage, clock generator, comparator and light-load block, which the macro joins at vin |
 
-The stage's layout is 569.2 x 458.0 um (railsc_stage.area_um2 of 260,694 um2 from LVS in `signoff run signoff/railsc_stage.toml`, in the CI run on commit d2e3f73, extracted layout), with C1 and C2 on the left, the decoupling MIM over its PMOS on the right and the switch strip along the lower edge.
+The stage's layout is 569.2 x 458.0 um (railsc_stage.area_um2 of 260,694 um2 from LVS in `signoff run signoff/railsc_stage.toml`, in the CI run on commit 5777606, extracted layout), with C1 and C2 on the left, the decoupling MIM over its PMOS on the right and the switch strip along the lower edge.
 
 ![Drawn power stage](doc/railsc_stage_layout.png)
 
@@ -51,21 +51,21 @@ The picture is written by `make layout-png` (scripts/layout_png.py) from build/l
 
 ## Results
 
-All figures come from `signoff run` inside `.ci/run` on a clean clone of commit d2e3f73 (2026-12-22, 8 cores), and the CI run on commit b4b5798 printed the same figures. doc/datasheet.md gives them per corner with the model's curves. Every whole-circuit bench simulates the power stage extracted from its layout (capacitance only) with the comparator, light-load block, clock generator and soft-start as schematics with estimated wire loads. signoff labels such a run "on the schematic", because not every block is drawn. The model's parameters are simulated on the same netlists at each corner. "Worst" is the figure nearest its limit over the corners (tt, ss_cold, ff_hot), the `at` points and the 8 mismatch samples that the row names.
+All figures come from `signoff run` inside `.ci/run` on a clean clone of commit 5777606 (2026-12-23, 8 cores). doc/datasheet.md gives them per corner with the model's curves. Every whole-circuit bench simulates the power stage extracted from its layout (capacitance only) with the comparator, light-load block, clock generator and soft-start as schematics with estimated wire loads. signoff labels such a run "on the schematic", because not every block is drawn. The model's parameters are simulated on the same netlists at each corner. "Worst" is the figure nearest its limit over the corners (tt, ss_cold, ff_hot), the `at` points and the 8 mismatch samples that the row names.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| regulates_tt: mean output, 200 uA, tt | 470 to 560 mV | 520.7 mV | tt | extracted stage | met |
-| regulates: mean output, 200 uA | 470 to 560 mV | 532.2 mV | ff_hot | extracted stage | met |
-| vout_mean: 10 to 400 uA, 1.7 to 1.9 V | 470 to 560 mV | 537.6 mV | ff_hot, 10 uA, 1.9 V | extracted stage | met |
-| efficiency_300u: 300 uA, 1.8 V, tt | at least 60% | 69.98% | tt | extracted stage | met |
+| regulates_tt: mean output, 200 uA, tt | 470 to 560 mV | 520.8 mV | tt | extracted stage | met |
+| regulates: mean output, 200 uA | 470 to 560 mV | 532.1 mV | ff_hot | extracted stage | met |
+| vout_mean: 10 to 400 uA, 1.7 to 1.9 V | 470 to 560 mV | 537.7 mV | ff_hot, 10 uA, 1.9 V | extracted stage | met |
+| efficiency_300u: 300 uA, 1.8 V, tt | at least 60% | 70.05% | tt | extracted stage | met |
 | wake: 200 uA | at most 2 us | 1.252 us | ss_cold | extracted stage | met |
 | undershoot: 20 to 400 uA step, 10 ns after a light-load decision | at most 110 mV | 52.8 mV | tt | extracted stage | met |
-| shutdown_current: ff_hot | at most 3 uA | 0.016 uA | ff_hot | extracted stage, sequencer on kit cells | met |
-| idle_current: tt, no load | at most 10 uA | 1.92 uA | tt | extracted stage, sequencer on kit cells | met |
-| model_efficiency: 100 to 400 uA, 1.8 V | at least 50% | 63.2% | ff_hot | model, parameters from the extracted stage | met |
-| efficiency_300u_stretch (stretch) | at least 70% | 69.98% | tt | extracted stage | missed, gates nothing |
-| wake_peak_current (stretch) | at most 5 mA | 3.52 mA | ff_hot | extracted stage | met |
+| shutdown_current: ff_hot | at most 3 uA | 0.028 uA | ff_hot | extracted stage, sequencer on kit cells | met |
+| idle_current: tt, no load | at most 10 uA | 1.90 uA | tt | extracted stage, sequencer on kit cells | met |
+| model_efficiency: 100 to 400 uA, 1.8 V | at least 50% | 63.3% | ff_hot | model, parameters from the extracted stage | met |
+| efficiency_300u_stretch (stretch) | at least 70% | 70.05% | tt | extracted stage | met |
+| wake_peak_current (stretch) | at most 5 mA | 3.57 mA | ff_hot | extracted stage | met |
 | loop_settles: mean after the step | 470 to 560 mV | 508.2 mV | ss_cold | extracted stage | met |
 | vout_mean_mismatch: 8 samples, tt | 470 to 560 mV | 524.4 mV | tt, sample 6 | extracted stage | met |
 | wake_mismatch: 8 samples, tt | at most 2 us | 1.111 us | tt, sample 3 | extracted stage | met |
@@ -76,23 +76,23 @@ All figures come from `signoff run` inside `.ci/run` on a clean clone of commit 
 | flow_hold_slack | at least 0 ns | 0.192 ns | slow and fast | routed sequencer | met |
 | flow_violations | 0 | 0 | | routed sequencer | met |
 | pgood_in_regulation (own): en to pgood, 400 uA, 1.7 V, -20 and 85 C | at most 2 us | 1.651 us | every corner | extracted stage | met |
-| pgood_vout_min (own): least vout after pgood, 400 uA, 1.7 V, -20 and 85 C | at least 475 mV | 481.0 mV | ff, -20 C | extracted stage | met |
+| pgood_vout_min (own): least vout after pgood, 400 uA, 1.7 V, -20 and 85 C | at least 475 mV | 480.9 mV | ff, -20 C | extracted stage | met |
 | dead_time_12 and dead_time_21 (own): dead time at the switch gates | 0.5 to 1.5 ns | 1.321 ns | ss_cold | extracted stage | met |
-| efficiency_10u (own): 10 uA, 1.8 V, tt | at least 50% | 46.57% | tt | extracted stage | missed, in signoff/pending |
-| efficiency_30u (own): 30 uA, 1.8 V, tt | at least 60% | 60.31% | tt | extracted stage | met |
-| efficiency_100u (own): 100 uA, 1.8 V, tt | at least 65% | 66.72% | tt | extracted stage | met |
-| efficiency_10u_corners (own): 10 uA, 1.8 V, ss_cold and ff_hot | at least 40% | 40.41% | ff_hot | extracted stage | met |
-| idle_current_light (own): no load, light-load mode engaged, tt | at most 2 uA | 1.92 uA | tt | extracted stage, sequencer on kit cells | met |
-| model_agreement_10u (own): efficiency at 10 uA, tt | at most 3 pp | 0.89 pp | tt | model against extracted stage | met |
-| model_efficiency_10u (own): model at 10 uA, 1.8 V, tt | at least 40% | 47.46% | tt | model, parameters from the extracted stage | met |
+| efficiency_10u (own): 10 uA, 1.8 V, tt | at least 50% | 46.75% | tt | extracted stage | missed, in signoff/pending |
+| efficiency_30u (own): 30 uA, 1.8 V, tt | at least 60% | 60.39% | tt | extracted stage | met |
+| efficiency_100u (own): 100 uA, 1.8 V, tt | at least 65% | 66.75% | tt | extracted stage | met |
+| efficiency_10u_corners (own): 10 uA, 1.8 V, ss_cold and ff_hot | at least 40% | 40.97% | ff_hot | extracted stage | met |
+| idle_current_light (own): no load, light-load mode engaged, tt | at most 2 uA | 1.90 uA | tt | extracted stage, sequencer on kit cells | met |
+| model_agreement_10u (own): efficiency at 10 uA, tt | at most 3 pp | 0.92 pp | tt | model against extracted stage | met |
+| model_efficiency_10u (own): model at 10 uA, 1.8 V, tt | at least 40% | 47.67% | tt | model, parameters from the extracted stage | met |
 | light_engage and light_interval (own): decisions before the mode engages, time between decisions in it | 8; 79 to 81 ns | 8; 80 ns | every corner | light-load block, schematic | met |
 | full_rate_output (stage): open loop, one toggle every 20 ns, 400 uA, 1.7 V | at least 470 mV | 517.6 mV | ss_cold | extracted stage | met |
 
-The rows marked own are the project's, in signoff/railsc.toml, and full_rate_output is the drawn stage's row in signoff/railsc_stage.toml, whose run also requires zero DRC errors and an LVS match. Every row is met except efficiency_10u, which signoff/pending lists with its figure, so signoff/railsc.toml ends SIGNOFF OPEN, and the stretch row efficiency_300u_stretch, which gates nothing. signoff/pending also lists the architecture's block budgets that are still missed and the blocks not yet drawn.
+The rows marked own are the project's, in signoff/railsc.toml, and full_rate_output is the drawn stage's row in signoff/railsc_stage.toml, whose run also requires zero DRC errors and an LVS match. Every row is met except efficiency_10u, which three recorded attempts leave at 46.75% and signoff/pending lists with that figure, so signoff/railsc.toml ends SIGNOFF OPEN. The stretch row efficiency_300u_stretch is met by 0.05 points. signoff/pending also lists the architecture's block budgets that are still missed and the blocks not yet drawn.
 
-Five planted faults are applied to copies by the two configurations, and each was caught in the CI run on commit d2e3f73. Swapping the comparator's inputs fails regulates_tt (8.2 mV). The light-load block's decide gate wired to run instead of light_b leaves the comparator deciding on every edge, and the model's efficiency at 10 uA falls to 33.0% against at least 40% (model_efficiency_10u), so this fault moves a figure of the model. pgood raised at the end of the ramp count fails sequencer_bench (23206 failed checks), the S2 driver chain with its taper reversed fails dead_time_21 at ff_hot (0.413 ns against at least 0.5 ns), and a C1 unit drawn without its top-plate via fails LVS.
+Five planted faults are applied to copies by the two configurations, and each was caught in the CI run on commit 5777606. Swapping the comparator's inputs fails regulates_tt (8.2 mV). The light-load block's decide gate wired to run instead of light_b leaves the comparator deciding on every edge, and the model's efficiency at 10 uA falls to 33.1% against at least 40% (model_efficiency_10u), so this fault moves a figure of the model. pgood raised at the end of the ramp count fails sequencer_bench (23206 failed checks), the S2 driver chain with its taper reversed fails dead_time_21 at ff_hot (0.413 ns against at least 0.5 ns), and a C1 unit drawn without its top-plate via fails LVS.
 
-The whole of `.ci/run` on a clean clone of commit d2e3f73, with an empty HOME and the builds, pytest and both signoff runs, took 1739 s of wall time on 8 cores and 8087 s of CPU time (user and system, `/usr/bin/time` around `.ci/run`). Of the wall time, 1031 s went to the rows of signoff/railsc.toml, 533 s to its planted faults and about 170 s to signoff/railsc_stage.toml. The run on commit b4b5798 took 1640 s and 7599 s of CPU. A machine with two cores therefore needs about 70 minutes. The mode_stuck fault reruns the model bench at tt, which takes the longest of the faults. The light-load efficiency and regulation decks stop as soon as their window closes, so a 10 uA regulation run at 1.9 V ends at about 9.6 us instead of 15.5 us, and an efficiency run at 10 uA takes 150 to 210 s of CPU (CI run on commit d2e3f73). doc/design_notes.md records how each deck's step cap was chosen.
+The whole of `.ci/run` on a clean clone of commit 5777606, with an empty HOME and the builds, pytest and both signoff runs, took 3644 s of wall time on 8 cores and 19,819 s of CPU time (user and system, `/usr/bin/time` around `.ci/run`). Of the wall time, 2484 s went to the rows of signoff/railsc.toml, 893 s to its planted faults and the remaining 267 s to the builds, pytest and signoff/railsc_stage.toml. This misses CI's aim of 30 minutes and 10,000 CPU seconds. The machine of that run (AMD EPYC at 2.0 GHz) is slower than the one of the CI run on commit d2e3f73, which took 1739 s and 8087 s for the same benches: an efficiency run at 10 uA took 150 to 210 s of CPU there and 353 to 491 s here. A machine of this speed with two cores would need about 2.8 hours, past CI's 120 minutes, so the CPU time must come down before CI can move to such a machine. The mode_stuck fault reruns the model bench at tt, which takes the longest of the faults. The light-load efficiency and regulation decks stop as soon as their window closes, so a 10 uA regulation run at 1.9 V ends at about 9.6 us instead of 15.5 us. doc/design_notes.md records how each deck's step cap was chosen.
 
 ## Running it
 

@@ -2,7 +2,7 @@
 
 # Crossings
 
-Each block's own bench was run once at the crossings of the specification's ranges, on the netlists that crossings/railsc_crossings.toml names, with `make crossings` on commit ae025dc. These runs are not part of CI. A figure outside its block budget, or a bench that failed, is listed under Misses.
+Each block's own bench was run once at the crossings of the specification's ranges, on the netlists that crossings/railsc_crossings.toml names, with `make crossings` on commit 5777606. These runs are not part of CI. A figure outside its block budget, or a bench that failed, is listed under Misses.
 
 | Crossing | Process, temperature, supply, passives |
 |---|---|
@@ -17,10 +17,10 @@ Budgets: ref_final_mv 499 to 501.
 
 | Crossing | t10 | t90 | tau_us | ref_final | ref_final_mv | cpu_s |
 |---|---|---|---|---|---|---|
-| ss_cold_1v7 | 1.3668e-07 | 8.9321e-07 | 0.34431 | 0.5 | 500 | 0.41 |
-| ff_hot_1v7 | 1.3137e-07 | 7.7737e-07 | 0.294 | 0.5 | 500 | 0.35 |
-| ss_passives_low | 1.2828e-07 | 7.1071e-07 | 0.26507 | 0.5 | 500 | 0.45 |
-| ff_passives_high | 1.5121e-07 | 1.2075e-06 | 0.48072 | 0.5 | 500 | 0.4 |
+| ss_cold_1v7 | 1.3668e-07 | 8.9321e-07 | 0.34431 | 0.5 | 500 | 0.37 |
+| ff_hot_1v7 | 1.3137e-07 | 7.7737e-07 | 0.294 | 0.5 | 500 | 0.52 |
+| ss_passives_low | 1.2828e-07 | 7.1071e-07 | 0.26507 | 0.5 | 500 | 0.51 |
+| ff_passives_high | 1.5121e-07 | 1.2075e-06 | 0.48072 | 0.5 | 500 | 0.37 |
 
 Commands:
 
@@ -33,12 +33,12 @@ Commands:
 
 Budgets: dead12_ns 0.5 to 1.5, dead21_ns 0.5 to 1.5, toggle_errors 0, reset_errors 0, shutdown_na at most 300.
 
-| Crossing | dead12_ns | dead21_ns | skew_ns | dead12_out_ns | dead21_out_ns | toggle_errors | reset_errors | shutdown_na | cpu_s |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_1v7 | 1.3149 | 1.3315 | 0.1502 | 1.3975 | 1.4214 | 0 | 0 | 0.06712 | 12.16 |
-| ff_hot_1v7 | 0.9673 | 0.9668 | 0.1086 | 1.038 | 1.0542 | 0 | 0 | 0.33814 | 14.13 |
-| ss_passives_low | 1.3151 | 1.3353 | 0.1464 | 1.3975 | 1.4214 | 0 | 0 | 0.06712 | 13.3 |
-| ff_passives_high | 0.7847 | 0.7815 | 0.091 | 0.85122 | 0.86494 | 0 | 0 | 0.39392 | 12.8 |
+| Crossing | dead12_ns | dead21_ns | skew_ns | dead12_out_ns | dead21_out_ns | toggle_errors | reset_errors | shutdown_na | energy_pj | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_1v7 | 1.3064 | 1.3252 | 0.141 | 1.3852 | 1.4087 | 0 | 0 | 0.06712 | 1.1467 | 16.07 |
+| ff_hot_1v7 | 0.9602 | 0.9595 | 0.1045 | 1.0291 | 1.0452 | 0 | 0 | 0.33815 | 1.18 | 17 |
+| ss_passives_low | 1.3066 | 1.3287 | 0.1375 | 1.3852 | 1.4087 | 0 | 0 | 0.06712 | 1.1468 | 17.33 |
+| ff_passives_high | 0.7796 | 0.7756 | 0.0882 | 0.84397 | 0.85759 | 0 | 0 | 0.39392 | 1.4908 | 17.41 |
 
 Commands:
 
@@ -49,14 +49,14 @@ Commands:
 
 ## comparator
 
-Budgets: energy_fj at most 250, tdec_1mv_ns at most 5, tclk_req_20mv_ns at most 1.5.
+Budgets: energy_above_fj at most 150, tdec_1mv_ns at most 5, tclk_req_20mv_ns at most 1.5.
 
-| Crossing | threshold_mv | energy_fj | tclk_req_20mv_ns | threshold_check_mv | tcheck_20mv_ns | cpu_s | tdec_1mv_ns |
-|---|---|---|---|---|---|---|---|
-| ss_cold_1v7 | 10.72 | 179.38 | 7.582 | -15.265 | 9.1211 | 31.04 |  |
-| ff_hot_1v7 | 20.023 | 253.34 | 4.5699 | -19.117 | 5.4082 | 34.65 | 7.3834 |
-| ss_passives_low | 9.6919 | 174.87 | 7.8924 | -11.828 | 9.271 | 28.65 |  |
-| ff_passives_high | 22.56 | 356.97 | 3.3058 | -3.9578 | 3.8922 | 31.35 | 4.7393 |
+| Crossing | threshold_mv | energy_fj | tclk_req_20mv_ns | threshold_check_mv | tcheck_20mv_ns | energy_above_fj | energy_above_40mv_fj | energy_below_fj | energy_clock_fj | energy_tail_fj | energy_logic_fj | cpu_s | tdec_1mv_ns |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_1v7 | 10.006 | 141.8 | 8.0378 | -20.851 | 8.677 | 109.54 | 108.7 | 176.31 | 71.563 | 37.886 | -0.00010615 | 67.14 |  |
+| ff_hot_1v7 | 17.392 | 196.4 | 5.2378 | -23.108 | 5.4684 | 135.47 | 134.04 | 202.85 | 74.15 | 61.279 | -0.0062123 | 72.05 | 9.2701 |
+| ss_passives_low | 7.4605 | 138.95 | 8.5236 | -20.374 | 8.8384 | 106.02 | 105.69 | 173.12 | 71.495 | 34.422 | -0.0078237 | 63.91 |  |
+| ff_passives_high | 20.89 | 277.41 | 4.0767 | -8.7027 | 4.485 | 198.43 | 196.22 | 285.07 | 95.253 | 103.15 | 0.0011282 | 67.41 | 6.7166 |
 
 Commands:
 
@@ -69,12 +69,12 @@ Commands:
 
 Budgets: vout_t20_mv at least 470, ro_ohm at most 130, egate_pj at most 2, cb1_pct at most 1.2, cb2_pct at most 1.2, cout_pf at least 500.
 
-| Crossing | c1_pf | c2_pf | cb1_pct | cb2_pct | cout_pf | egate_pj | vout_t20_mv | ro_ohm | skew_ps | delay_max_ps | vout_t40_mv | vout_t200_mv | cpu_s |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_1v7 | 104.64 | 104.64 | 0.80717 | 0.8072 | 548.73 | 2.0321 | 515.16 | 128.76 | 163.85 | 400.79 | 493.21 | 240.55 | 19.84 |
-| ff_hot_1v7 | 93.077 | 93.077 | 0.90071 | 0.90074 | 561.71 | 2.2142 | 521.63 | 112.6 | 129.18 | 301.65 | 491.44 | 227.42 | 19.28 |
-| ss_passives_low | 93.077 | 93.077 | 0.9074 | 0.90744 | 533.6 | 2.0322 | 512.64 | 135.07 | 164.09 | 401.02 | 486.27 | 191.02 | 19.8 |
-| ff_passives_high | 116.84 | 116.84 | 0.71753 | 0.71755 | 592.82 | 2.2143 | 527.21 | 98.639 | 129.84 | 302.32 | 505.06 | 299.97 | 19.32 |
+| Crossing | c1_pf | c2_pf | cb1_pct | cb2_pct | cout_pf | egate_pj | vout_t20_mv | ro_t20_ohm | ro_ohm | skew_ps | delay_max_ps | vout_t40_mv | ro_t40_ohm | vout_t200_mv | ro_t200_ohm | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_1v7 | 104.63 | 104.63 | 0.80486 | 0.80485 | 548.72 | 1.9446 | 515.55 | 127.79 | 127.79 | 157.71 | 387.6 | 493.28 | 183.47 | 236.86 | 824.51 | 20.92 |
+| ff_hot_1v7 | 93.073 | 93.073 | 0.89803 | 0.89803 | 561.7 | 2.1253 | 521.23 | 113.59 | 113.59 | 113.69 | 284.3 | 491.23 | 188.6 | 227.2 | 848.66 | 20.72 |
+| ss_passives_low | 93.073 | 93.073 | 0.90481 | 0.90481 | 533.59 | 1.9443 | 512.96 | 134.26 | 134.26 | 147.2 | 379.23 | 486.29 | 200.94 | 186.97 | 949.25 | 22.61 |
+| ff_passives_high | 116.84 | 116.84 | 0.71539 | 0.71538 | 592.8 | 2.1313 | 526.73 | 99.835 | 99.835 | 113.43 | 284.04 | 504.8 | 154.66 | 299.72 | 667.36 | 19.96 |
 
 Commands:
 
@@ -83,19 +83,39 @@ Commands:
     signoff sim crossings/railsc_crossings.toml stage --corner ss_passives_low --samples 0 --out build/crossings/stage.ss_passives_low --at vdd=1.7 --at iload=400e-6
     signoff sim crossings/railsc_crossings.toml stage --corner ff_passives_high --samples 0 --out build/crossings/stage.ff_passives_high --at vdd=1.7 --at iload=400e-6
 
+## lightload
+
+Budgets: engage_decisions 8, interval_ns 79 to 81, wake_skips 0, clipped_phases 0, energy_fj at most 15.
+
+| Crossing | wake_skips | off_decisions | clipped_phases | engage_decisions | interval_ns | interval_min_ns | next_decision_ns | leave_req_ns | leave_pgood_ns | leave_en_ns | energy_fj | energy_decide_fj | energy_full_fj | shutdown_na | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_1v7 | 0 | 0 | 0 | 8 | 80 | 80 | 20 | 0.4324 | 0.535 | 0.532 | 27.609 | 4.2514 | 34.073 | 1.0902 | 47.67 |
+| ff_hot_1v7 | 0 | 0 | 0 | 8 | 80 | 80 | 20 | 0.2828 | 0.354 | 0.351 | 29.961 | 4.4627 | 37.179 | 12.848 | 46.28 |
+| ss_passives_low | 0 | 0 | 0 | 8 | 80 | 80 | 20 | 0.4324 | 0.535 | 0.532 | 27.609 | 4.2514 | 34.073 | 1.0902 | 48.19 |
+| ff_passives_high | 0 | 0 | 0 | 8 | 80 | 80 | 20 | 0.2386 | 0.3 | 0.296 | 38.629 | 5.6518 | 47.453 | 14.851 | 51.14 |
+
+Commands:
+
+    signoff sim crossings/railsc_crossings.toml lightload --corner ss_cold_1v7 --samples 0 --out build/crossings/lightload.ss_cold_1v7
+    signoff sim crossings/railsc_crossings.toml lightload --corner ff_hot_1v7 --samples 0 --out build/crossings/lightload.ff_hot_1v7
+    signoff sim crossings/railsc_crossings.toml lightload --corner ss_passives_low --samples 0 --out build/crossings/lightload.ss_passives_low
+    signoff sim crossings/railsc_crossings.toml lightload --corner ff_passives_high --samples 0 --out build/crossings/lightload.ff_passives_high
+
 ## Misses
 
 - comparator at ss_cold_1v7: tdec_1mv_ns not printed
-- comparator at ss_cold_1v7: tclk_req_20mv_ns = 7.582
-- comparator at ff_hot_1v7: energy_fj = 253.34
-- comparator at ff_hot_1v7: tdec_1mv_ns = 7.3834
-- comparator at ff_hot_1v7: tclk_req_20mv_ns = 4.5699
+- comparator at ss_cold_1v7: tclk_req_20mv_ns = 8.0378
+- comparator at ff_hot_1v7: tdec_1mv_ns = 9.2701
+- comparator at ff_hot_1v7: tclk_req_20mv_ns = 5.2378
 - comparator at ss_passives_low: tdec_1mv_ns not printed
-- comparator at ss_passives_low: tclk_req_20mv_ns = 7.8924
-- comparator at ff_passives_high: energy_fj = 356.97
-- comparator at ff_passives_high: tclk_req_20mv_ns = 3.3058
-- stage at ss_cold_1v7: egate_pj = 2.0321
-- stage at ff_hot_1v7: egate_pj = 2.2142
-- stage at ss_passives_low: ro_ohm = 135.07
-- stage at ss_passives_low: egate_pj = 2.0322
-- stage at ff_passives_high: egate_pj = 2.2143
+- comparator at ss_passives_low: tclk_req_20mv_ns = 8.5236
+- comparator at ff_passives_high: energy_above_fj = 198.43
+- comparator at ff_passives_high: tdec_1mv_ns = 6.7166
+- comparator at ff_passives_high: tclk_req_20mv_ns = 4.0767
+- stage at ff_hot_1v7: egate_pj = 2.1253
+- stage at ss_passives_low: ro_ohm = 134.26
+- stage at ff_passives_high: egate_pj = 2.1313
+- lightload at ss_cold_1v7: energy_fj = 27.609
+- lightload at ff_hot_1v7: energy_fj = 29.961
+- lightload at ss_passives_low: energy_fj = 27.609
+- lightload at ff_passives_high: energy_fj = 38.629

@@ -4,7 +4,7 @@ Railsc converts a 1.7 to 1.9 V supply into a regulated 0.50 V rail for loads of 
 
 The power stage is drawn (569.2 x 458.0 um) and every whole-circuit figure below is simulated with the stage extracted from its layout. The comparator, light-load block, clock generator and soft-start are schematics with estimated wire loads. The efficiency over the whole load range comes from an output-impedance model whose parameters are simulated on those same netlists at each corner, and the model is checked against the transistors at 300 uA at every corner and at 10 uA at tt.
 
-Unless a figure names another run, it comes from `signoff run` on signoff/railsc.toml and signoff/railsc_stage.toml inside `.ci/run` on a clean clone of commit d2e3f73 (2026-12-22, 8 cores), and the CI run on commit b4b5798 printed the same figures. Both runs met every row except efficiency_10u (46.6% against 50%), which signoff/pending lists, and the stretch row efficiency_300u_stretch (69.98% against 70%), which gates nothing. The curves are drawn by `make datasheet` (scripts/datasheet_plots.py) from the run folders of the CI run on commit b4b5798.
+Unless a figure names another run, it comes from `signoff run` on signoff/railsc.toml and signoff/railsc_stage.toml inside `.ci/run` on a clean clone of commit 5777606 (2026-12-23, 8 cores). The run met every row except efficiency_10u (46.75% against 50%), which signoff/pending lists, and it met both stretch rows. The curves are drawn by `make datasheet` (scripts/datasheet_plots.py) from the run folders of that run.
 
 ## Operation
 
@@ -21,14 +21,14 @@ From the sixteenth cycle after ss_bypass, one decision in four is a check decisi
 
 The loop regulates at a threshold about 15 mV above the reference (15.5 mV at tt in bench comparator). The comparator samples 2 ns before each processor spike, near the top of the ripple, so the mean output sits 14 to 32 mV above 0.50 V at 200 uA. At light load each toggle is a charge-sharing step, which raises the mean. At 10 uA the rise of vout within 30 ns of a toggle is 10 to 25 mV at 1.7 V and 24 to 50 mV at 1.9 V over the corners, read from the vout_mean records of the CI run on commit 836af2d (extracted stage).
 
-Once pgood is high, a light-load mode cuts the comparator's energy. After eight decisions in a row that request no toggle, the light-load block (railsc_lightload) lowers decide, the enable of the comparator's clock gate, in three clock periods out of four, so the comparator decides every 80 ns. The first decision that requests a toggle brings back a decision on every clock edge at once, and so do pgood and en falling. At 400 uA and 1.7 V a toggle comes every 66 ns on average, fewer than the eight decisions that engage the mode. At 10 uA and tt the comparator makes 15.6 million decisions a second, 8.3% of the time at the full rate (bench model). decide changes only while clk is low, so no clock-high phase is cut short, and the comparator's clock pins stay on clk. The clk pin draws the charge of 26 to 29 fF from the clock source on each rising edge, of which 20 fF is the estimated wire from the pad (clk_pin_ff of bench efficiency, over the corners and loads of the efficiency rows).
+Once pgood is high, a light-load mode cuts the comparator's energy. After eight decisions in a row that request no toggle, the light-load block (railsc_lightload) lowers decide, the enable of the comparator's clock gate, in three clock periods out of four, so the comparator decides every 80 ns. The first decision that requests a toggle brings back a decision on every clock edge at once, and so do pgood and en falling. At 400 uA and 1.7 V a toggle comes every 66 ns on average, fewer than the eight decisions that engage the mode. At 10 uA and tt the comparator makes 15.6 million decisions a second, 8.3% of the time at the full rate (bench model). decide changes only while clk is low, so no clock-high phase is cut short, and the comparator's clock pins stay on clk. The clk pin draws the charge of 25 to 29 fF from the clock source on each rising edge, of which 20 fF is the estimated wire from the pad (clk_pin_ff of bench efficiency, over the corners and loads of the efficiency rows).
 
 | Light-load mode at 1.8 V | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | decisions without a request before the mode engages | 8 | 8 | 8 |
 | time between decisions in the mode (ns) | 80 | 80 | 80 |
 | req, pgood or en falling to the mode off (ns) | 0.31 to 0.39 | 0.38 to 0.47 | 0.25 to 0.32 |
-| energy of the block a 50 MHz cycle in the mode / at the full rate (fJ) | 32.9 / 40.6 | 32.1 / 39.5 | 34.7 / 42.9 |
+| energy of the block a 50 MHz cycle in the mode / at the full rate (fJ) | 31.9 / 40.0 | 31.2 / 38.8 | 33.9 / 42.1 |
 
 The table comes from bench lightload at 1.8 V inside bench model, with the comparator's clock gate and 3 fF of wire as the load of decide.
 
@@ -40,25 +40,25 @@ The wake plot shows vout from bench wake at tt (1.8 V) and ss_cold (1.7 V) with 
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| Mean output (mV) | 200 uA processor load, 1.8 V (tt), 1.7 V (ss_cold), 1.9 V (ff_hot) | 520.7 | 514.1 | 532.2 | 470 to 560 |
-| Mean output (mV) | 10 uA, 1.7 V | 520.4 | 517.2 | 524.3 | 470 to 560 |
-| Mean output (mV) | 10 uA, 1.9 V | 534.4 | 532.0 | 537.6 | 470 to 560 |
-| Mean output (mV) | 400 uA, 1.7 V | 505.4 | 503.3 | 506.6 | 470 to 560 |
-| Mean output (mV) | 400 uA, 1.9 V | 520.7 | 520.5 | 529.9 | 470 to 560 |
-| Efficiency (%) | 300 uA, 1.8 V | 69.98 | | | at least 60 (70 stretch) |
-| Efficiency (%) | 100 uA, 1.8 V | 66.72 | | | at least 65 (own row) |
-| Efficiency (%) | 30 uA, 1.8 V | 60.31 | | | at least 60 (own row) |
-| Efficiency (%) | 10 uA, 1.8 V | 46.57 | 48.61 | 40.41 | at least 50 at tt, missed, and 40 at ss_cold and ff_hot (own rows) |
-| Least efficiency, model (%) | 100 to 400 uA, 1.8 V, trip point at plus and minus 3 sigma | 65.9 | 68.0 | 63.2 | at least 50 |
+| Mean output (mV) | 200 uA processor load, 1.8 V (tt), 1.7 V (ss_cold), 1.9 V (ff_hot) | 520.8 | 514.1 | 532.1 | 470 to 560 |
+| Mean output (mV) | 10 uA, 1.7 V | 520.4 | 517.5 | 524.7 | 470 to 560 |
+| Mean output (mV) | 10 uA, 1.9 V | 534.4 | 532.0 | 537.7 | 470 to 560 |
+| Mean output (mV) | 400 uA, 1.7 V | 505.2 | 503.3 | 506.6 | 470 to 560 |
+| Mean output (mV) | 400 uA, 1.9 V | 520.6 | 520.5 | 529.9 | 470 to 560 |
+| Efficiency (%) | 300 uA, 1.8 V | 70.05 | | | at least 60 (70 stretch) |
+| Efficiency (%) | 100 uA, 1.8 V | 66.75 | | | at least 65 (own row) |
+| Efficiency (%) | 30 uA, 1.8 V | 60.39 | | | at least 60 (own row) |
+| Efficiency (%) | 10 uA, 1.8 V | 46.75 | 48.78 | 40.97 | at least 50 at tt, missed, and 40 at ss_cold and ff_hot (own rows) |
+| Least efficiency, model (%) | 100 to 400 uA, 1.8 V, trip point at plus and minus 3 sigma | 65.9 | 68.0 | 63.3 | at least 50 |
 | Wake time (us) | en to vout staying above 475 mV, 200 uA | 1.048 | 1.252 | 0.729 | at most 2 |
-| Peak input current in wake (mA) | 200 uA | 2.80 | 2.56 | 3.52 | at most 5 (stretch) |
-| Undershoot (mV) | 20 to 400 uA step, 2 ns edge, 10 ns after a decision of the light-load mode | 52.8 | 47.4 | 44.8 | at most 110 |
-| Mean output after the step (mV) | 400 uA | 516.5 | 508.2 | 526.5 | 470 to 560 |
+| Peak input current in wake (mA) | 200 uA | 2.79 | 2.56 | 3.57 | at most 5 (stretch) |
+| Undershoot (mV) | 20 to 400 uA step, 2 ns edge, 10 ns after a decision of the light-load mode | 52.8 | 47.5 | 44.8 | at most 110 |
+| Mean output after the step (mV) | 400 uA | 516.5 | 508.2 | 525.5 | 470 to 560 |
 | en to pgood (us) | 400 uA, 1.7 V, at -20 C and 85 C | 1.651 | 1.651 | 1.651 | at most 2 (own row) |
-| Least vout after pgood (mV) | 400 uA, 1.7 V, -20 C / 85 C | 486.6 / 488.9 | 487.3 / 492.6 | 481.0 / 487.5 | at least 475 (own row) |
-| Shutdown supply current (uA) | en low, clk running | | | 0.016 | at most 3 at ff_hot |
-| Idle supply current (uA) | no load, light-load mode engaged | 1.92 | | | at most 10 at tt, and 2 with the mode engaged (own row) |
-| clk pin capacitance (fF) | charge a rising edge over vdd, 20 fF of it estimated wire | 26.1 to 27.4 | 28.7 | 25.5 | |
+| Least vout after pgood (mV) | 400 uA, 1.7 V, -20 C / 85 C | 486.6 / 488.9 | 487.3 / 492.6 | 480.9 / 487.4 | at least 475 (own row) |
+| Shutdown supply current (uA) | en low, clk running | | | 0.028 | at most 3 at ff_hot |
+| Idle supply current (uA) | no load, light-load mode engaged | 1.90 | | | at most 10 at tt, and 2 with the mode engaged (own row) |
+| clk pin capacitance (fF) | charge a rising edge over vdd, 20 fF of it estimated wire | 26.1 to 27.3 | 29.1 | 25.3 | |
 
 The corners are tt (1.8 V, 25 C), ss_cold (1.7 V, -20 C, res and cap high) and ff_hot (1.9 V, 85 C, res and cap low), and a row's own supply or temperature replaces the corner's. The ss_cold column of the pgood rows is slow silicon with high passives at both temperatures, and likewise for the others. Over 8 mismatch samples at tt, the mean output at 200 uA lies between 517.6 and 524.4 mV and the wake time between 1.008 and 1.111 us.
 
@@ -66,7 +66,7 @@ The efficiency is taken between two toggles into phase 1 at least 1.3 us apart, 
 
 ![20 to 400 uA load step](railsc_loadstep.png)
 
-The load-step plot shows vout from bench loadstep at each corner, from 0.5 us before the step to 1.2 us after it. The bench waits for a decision of the light-load mode and puts the step 10 ns after it, so the next decision comes 80 ns after the last one (interval_ns 80.0 at every corner in the CI run on commit d2e3f73), and the first request follows the step by 74.7 to 79.4 ns.
+The load-step plot shows vout from bench loadstep at each corner, from 0.5 us before the step to 1.2 us after it. The bench waits for a decision of the light-load mode and puts the step 10 ns after it, so the next decision comes 80 ns after the last one (interval_ns 80.0 at every corner), and the first request follows the step by 74.7 to 79.4 ns.
 
 ## Efficiency over load
 
@@ -78,21 +78,21 @@ Each parameter is simulated at the corner by the model bench (railsc/model_bench
 
 | Figure at 1.8 V | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Least efficiency from 100 to 400 uA (%) | 65.9 | 68.0 | 63.2 | at least 50 (model_efficiency) |
-| Efficiency at 300 uA, model (%) | 70.68 | 71.96 | 68.84 | |
-| Efficiency at 300 uA, transistors (%) | 69.98 | 71.50 | 67.68 | |
-| Agreement at 300 uA (pp) | 0.71 | 0.46 | 1.16 | at most 3 (model_agreement) |
-| Mean output at 300 uA, model / transistors (mV) | 518.7 / 518.0 | 517.4 / 518.1 | 520.3 / 522.2 | |
+| Least efficiency from 100 to 400 uA (%) | 65.9 | 68.0 | 63.3 | at least 50 (model_efficiency) |
+| Efficiency at 300 uA, model (%) | 70.69 | 71.97 | 68.85 | |
+| Efficiency at 300 uA, transistors (%) | 70.05 | 71.51 | 67.69 | |
+| Agreement at 300 uA (pp) | 0.64 | 0.46 | 1.16 | at most 3 (model_agreement) |
+| Mean output at 300 uA, model / transistors (mV) | 518.7 / 518.2 | 517.4 / 518.1 | 520.3 / 522.2 | |
 | Switching frequency at 300 uA, model (MHz) | 7.18 | 6.40 | 8.28 | |
 | Toggle step at 300 uA, model (mV) | 28.1 | 30.9 | 24.9 | |
-| Efficiency at 10 uA, model (%) | 47.46 | 49.04 | 45.32 | at least 40 at tt (model_efficiency_10u) |
-| Efficiency at 10 uA, transistors (%) | 46.57 | | | |
-| Agreement at 10 uA (pp) | 0.89 | | | at most 3 (model_agreement_10u) |
+| Efficiency at 10 uA, model (%) | 47.67 | 49.24 | 45.46 | at least 40 at tt (model_efficiency_10u) |
+| Efficiency at 10 uA, transistors (%) | 46.75 | | | |
+| Agreement at 10 uA (pp) | 0.92 | | | at most 3 (model_agreement_10u) |
 | Decisions a second at 10 uA, model (millions) | 15.6 | 15.3 | 16.1 | |
 | kc (4/9 for an ideal 3:1 Dickson) | 0.392 | 0.393 | 0.393 | |
 | Rfsl (ohm) | 73.8 | 83.1 | 74.7 | |
 
-The least efficiency from 100 to 400 uA is at 100 uA at every corner, where the gate and control energy weigh most against the output power. Below 100 uA the efficiency falls with the load, to 47% at 10 uA at tt. At 10 uA the control takes 4.4 uW of the 11.3 uW input at tt, 2.4 uW of it in the comparator and 1.7 uW in the light-load block, whose 34 fJ a cycle is more than twice its 15 fJ budget. The model holds no leakage of the stage at 85 C, so at ff_hot it reads 45.3% at 10 uA where the transistors give 40.4%.
+The least efficiency from 100 to 400 uA is at 100 uA at every corner, where the gate and control energy weigh most against the output power. Below 100 uA the efficiency falls with the load, to 47% at 10 uA at tt. At 10 uA and tt, bench efficiency gives 4.5 uW of the 11.2 uW input to the control, 2.5 uW of it in the comparator and 1.6 uW in the light-load block, whose 32 fJ a cycle is about twice its 15 fJ budget. The model holds no leakage of the stage at 85 C, so at ff_hot it reads 45.5% at 10 uA where the transistors give 41.0%.
 
 | Loss, 1.8 V, model (uW) | 300 uA tt | 300 uA ss_cold | 300 uA ff_hot | 10 uA tt |
 |---|---|---|---|---|
@@ -100,7 +100,7 @@ The least efficiency from 100 to 400 uA is at 100 uA at every corner, where the 
 | Conduction | 1.8 | 2.3 | 1.9 | 0.00 |
 | Bottom plate | 3.8 | 3.4 | 4.3 | 0.14 |
 | Gate | 16.4 | 14.1 | 20.0 | 0.60 |
-| Control | 20.0 | 18.2 | 22.4 | 4.39 |
+| Control | 19.9 | 18.2 | 22.4 | 4.34 |
 
 The trip point carries the comparator's untrimmed offset and its noise. The offset is the input pair's alone, 2.79 mV (one sigma) from the pair's gate area and the kit's pfet_01v8 threshold mismatch parameter (sw_mm_vth0_sky130_fd_pr__pfet_01v8, 5.856 mV um, in the kit's continuous model file models_global.spice). The noise is only an estimate. The comparator is not a linear circuit, so bench comparator_noise freezes it at its mid-integration bias and integrates the .noise output over 1/(2 Tint), which gives the order of the decision noise rather than its exact figure. The MOS devices make about 99% of it and the poly resistors about 1%. The efficiency curve's band is the trip point moved by 3 sigma of the two together either way.
 
@@ -108,17 +108,17 @@ The trip point carries the comparator's untrimmed offset and its noise. The offs
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| regulates_tt: mean output, 200 uA, tt | 470 to 560 mV | 520.7 mV | tt | extracted stage | met |
-| regulates: mean output, 200 uA | 470 to 560 mV | 532.2 mV | ff_hot | extracted stage | met |
-| vout_mean: 10 to 400 uA, 1.7 to 1.9 V | 470 to 560 mV | 537.6 mV | ff_hot, 10 uA, 1.9 V | extracted stage | met |
-| efficiency_300u: 300 uA, 1.8 V, tt | at least 60% | 69.98% | tt | extracted stage | met |
+| regulates_tt: mean output, 200 uA, tt | 470 to 560 mV | 520.8 mV | tt | extracted stage | met |
+| regulates: mean output, 200 uA | 470 to 560 mV | 532.1 mV | ff_hot | extracted stage | met |
+| vout_mean: 10 to 400 uA, 1.7 to 1.9 V | 470 to 560 mV | 537.7 mV | ff_hot, 10 uA, 1.9 V | extracted stage | met |
+| efficiency_300u: 300 uA, 1.8 V, tt | at least 60% | 70.05% | tt | extracted stage | met |
 | wake: 200 uA | at most 2 us | 1.252 us | ss_cold | extracted stage | met |
 | undershoot: 20 to 400 uA step | at most 110 mV | 52.8 mV | tt | extracted stage | met |
-| shutdown_current: ff_hot | at most 3 uA | 0.016 uA | ff_hot | extracted stage, sequencer on kit cells | met |
-| idle_current: tt, no load | at most 10 uA | 1.92 uA | tt | extracted stage, sequencer on kit cells | met |
-| model_efficiency: 100 to 400 uA, 1.8 V | at least 50% | 63.2% | ff_hot | model, parameters from the extracted stage | met |
-| efficiency_300u_stretch (stretch) | at least 70% | 69.98% | tt | extracted stage | missed, gates nothing |
-| wake_peak_current (stretch) | at most 5 mA | 3.52 mA | ff_hot | extracted stage | met |
+| shutdown_current: ff_hot | at most 3 uA | 0.028 uA | ff_hot | extracted stage, sequencer on kit cells | met |
+| idle_current: tt, no load | at most 10 uA | 1.90 uA | tt | extracted stage, sequencer on kit cells | met |
+| model_efficiency: 100 to 400 uA, 1.8 V | at least 50% | 63.3% | ff_hot | model, parameters from the extracted stage | met |
+| efficiency_300u_stretch (stretch) | at least 70% | 70.05% | tt | extracted stage | met |
+| wake_peak_current (stretch) | at most 5 mA | 3.57 mA | ff_hot | extracted stage | met |
 | loop_settles: mean after the step | 470 to 560 mV | 508.2 mV | ss_cold | extracted stage | met |
 | vout_mean_mismatch: 8 samples, tt | 470 to 560 mV | 524.4 mV | tt, sample 6 | extracted stage | met |
 | wake_mismatch: 8 samples, tt | at most 2 us | 1.111 us | tt, sample 3 | extracted stage | met |
@@ -129,20 +129,20 @@ The trip point carries the comparator's untrimmed offset and its noise. The offs
 | flow_hold_slack | at least 0 ns | 0.192 ns | slow and fast | routed sequencer | met |
 | flow_violations | 0 | 0 | | routed sequencer | met |
 | pgood_in_regulation (own): en to pgood, 400 uA, 1.7 V, -20 and 85 C | at most 2 us | 1.651 us | every corner | extracted stage | met |
-| pgood_vout_min (own): least vout after pgood, 400 uA, 1.7 V, -20 and 85 C | at least 475 mV | 481.0 mV | ff, -20 C | extracted stage | met |
+| pgood_vout_min (own): least vout after pgood, 400 uA, 1.7 V, -20 and 85 C | at least 475 mV | 480.9 mV | ff, -20 C | extracted stage | met |
 | dead_time_12 and dead_time_21 (own): dead time at the switch gates | 0.5 to 1.5 ns | 1.321 ns | ss_cold | extracted stage | met |
-| efficiency_10u (own): 10 uA, 1.8 V, tt | at least 50% | 46.57% | tt | extracted stage | missed, in signoff/pending |
-| efficiency_30u (own): 30 uA, 1.8 V, tt | at least 60% | 60.31% | tt | extracted stage | met |
-| efficiency_100u (own): 100 uA, 1.8 V, tt | at least 65% | 66.72% | tt | extracted stage | met |
-| efficiency_10u_corners (own): 10 uA, 1.8 V, ss_cold and ff_hot | at least 40% | 40.41% | ff_hot | extracted stage | met |
-| idle_current_light (own): no load, mode engaged, tt | at most 2 uA | 1.92 uA | tt | extracted stage, sequencer on kit cells | met |
-| model_agreement_10u (own): efficiency at 10 uA, tt | at most 3 pp | 0.89 pp | tt | model against extracted stage | met |
-| model_efficiency_10u (own): 10 uA, 1.8 V, tt | at least 40% | 47.46% | tt | model, parameters from the extracted stage | met |
+| efficiency_10u (own): 10 uA, 1.8 V, tt | at least 50% | 46.75% | tt | extracted stage | missed, in signoff/pending |
+| efficiency_30u (own): 30 uA, 1.8 V, tt | at least 60% | 60.39% | tt | extracted stage | met |
+| efficiency_100u (own): 100 uA, 1.8 V, tt | at least 65% | 66.75% | tt | extracted stage | met |
+| efficiency_10u_corners (own): 10 uA, 1.8 V, ss_cold and ff_hot | at least 40% | 40.97% | ff_hot | extracted stage | met |
+| idle_current_light (own): no load, mode engaged, tt | at most 2 uA | 1.90 uA | tt | extracted stage, sequencer on kit cells | met |
+| model_agreement_10u (own): efficiency at 10 uA, tt | at most 3 pp | 0.92 pp | tt | model against extracted stage | met |
+| model_efficiency_10u (own): 10 uA, 1.8 V, tt | at least 40% | 47.67% | tt | model, parameters from the extracted stage | met |
 | light_engage (own): decisions before the mode engages | 8 | 8 | every corner | light-load block, schematic | met |
 | light_interval (own): time between decisions in the mode | 79 to 81 ns | 80 ns | every corner | light-load block, schematic | met |
 | full_rate_output (stage): open loop, one toggle every 20 ns, 400 uA, 1.7 V | at least 470 mV | 517.6 mV | ss_cold | extracted stage | met |
 
-"Worst" is the figure nearest its limit over the corners, the `at` points and the mismatch samples that the row names. Extracted stage means that the whole-circuit bench simulates the power stage extracted from its layout (capacitance only) with the other analog blocks as schematics, which signoff labels "on the schematic" because not every block is drawn. The rows marked own are the project's, in signoff/railsc.toml, and full_rate_output is the drawn stage's row in signoff/railsc_stage.toml, whose run also requires zero DRC errors and an LVS match. efficiency_10u is missed by 3.4 points and stands in signoff/pending with that figure, and the stretch row gates nothing.
+"Worst" is the figure nearest its limit over the corners, the `at` points and the mismatch samples that the row names. Extracted stage means that the whole-circuit bench simulates the power stage extracted from its layout (capacitance only) with the other analog blocks as schematics, which signoff labels "on the schematic" because not every block is drawn. The rows marked own are the project's, in signoff/railsc.toml, and full_rate_output is the drawn stage's row in signoff/railsc_stage.toml, whose run also requires zero DRC errors and an LVS match. efficiency_10u is missed by 3.3 points after three recorded attempts and stands in signoff/pending with that figure. The stretch rows gate nothing.
 
 ## Sequencer
 
@@ -170,11 +170,11 @@ The stock OpenROAD flow takes the sequencer through sky130_fd_sc_hd (scripts/flo
 | Comparator | clock to above, 20 mV over the check threshold (ns) | 5.3 | 8.5 | 4.6 | within the 10 ns clock-high phase |
 | Comparator | input-referred noise, .noise estimate at 1.8 V (uV rms) | 366 | 295 | 454 | |
 | Comparator | untrimmed offset of the pair, one sigma (mV) | 2.79 | 2.79 | 2.79 | |
-| Light-load block | energy a 50 MHz cycle in the mode (fJ) | 34.3 | 29.2 | 41.0 | at most 15 at tt |
+| Light-load block | energy a 50 MHz cycle in the mode (fJ) | 31.9 | 27.6 | 38.6 | at most 15 at tt |
 | Soft-start | ramp time constant (us) | 0.36 | 0.43 | 0.29 | about 0.33 |
 | Sequencer | leakage after pgood on kit cells, 1.8 V (nA) | 3.5 | 2.4 | 9.9 | |
 
-The stage's full_rate_output, gate energy and Cb figures come from `signoff run signoff/railsc_stage.toml` on the extracted stage at 1.7 V and 400 uA, and its Ro from `signoff sim signoff/railsc.toml stage --corner CORNER --samples 0` at the corner's supply, on the redrawn switches (commit 7855f71). The dead times come from the rows of `signoff run signoff/railsc.toml` in the CI run on commit d2e3f73, and the output capacitance, clock generator energy and noise from the model bench of that run at 1.8 V. The comparator figures come from `signoff sim signoff/railsc.toml comparator --corner CORNER --samples 0` at the corner's supply on the circuit of commit b4b5798, and the light-load block's from `signoff sim signoff/railsc.toml lightload --corner CORNER --samples 0` on the same circuit. The soft-start figures come from commit 393f951 and the sequencer leakage from the CI run on commit 9644790, and neither circuit has changed since. Over 8 mismatch samples at tt (`--samples 8`, commit b4b5798), the regulation threshold lies between 7.6 and 18.9 mV above inn (sigma 3.55 mV) and the check threshold between -26.1 and -16.7 mV (sigma 3.03 mV). The comparator misses its speed budget, the light-load block its energy budget and the drawn stage its gate-energy budget at tt and ff_hot, as doc/design_notes.md records and signoff/pending lists. The loop still regulates at every corner, because an undecided cycle counts as no toggle and the next decision sees more overdrive.
+The stage's full_rate_output, gate energy and Cb figures come from `signoff run signoff/railsc_stage.toml` on the extracted stage at 1.7 V and 400 uA, and its Ro from `signoff sim signoff/railsc.toml stage --corner CORNER --samples 0` at the corner's supply, on the redrawn switches (commit 7855f71). The dead times and the light-load block's energy come from the rows of `signoff run signoff/railsc.toml` in the CI run on commit 5777606 at the corner's supply, and the output capacitance, clock generator energy and noise from the model bench of that run at 1.8 V. The comparator figures come from `signoff sim signoff/railsc.toml comparator --corner CORNER --samples 0` at the corner's supply on the circuit of commit b4b5798, which has not changed since. The soft-start figures come from commit 393f951 and the sequencer leakage from the CI run on commit 9644790, and neither circuit has changed since. Over 8 mismatch samples at tt (`--samples 8`, commit b4b5798), the regulation threshold lies between 7.6 and 18.9 mV above inn (sigma 3.55 mV) and the check threshold between -26.1 and -16.7 mV (sigma 3.03 mV). The comparator misses its speed budget, the light-load block its energy budget and the drawn stage its gate-energy budget at tt and ff_hot, as doc/design_notes.md records and signoff/pending lists. The loop still regulates at every corner, because an undecided cycle counts as no toggle and the next decision sees more overdrive.
 
 The block benches were also run at the crossings of the ranges (slow and cold, fast and hot at low supply, and passives against transistors). doc/crossings.md gives every figure with its command.
 

@@ -114,6 +114,7 @@ Each run is `signoff sim signoff/railsc.toml wake --corner CORNER --samples 0` o
 - At ss, -20 C and 1.7 V with typical passives the 1 mV decision never set above, the bench's `meas` of tabove failed, and signoff voided the whole comparator run because later lines use that value. The bench already printed tdec_1mv_ns only when both decisions finish within clk high, so tabove and tbelow are now the comparator bench's may_fail measures, and the run reports its other figures.
 - scripts/crossings.py first stopped on a figure printed as `none` (the failed tabove), and it did not recognise the figure lines of the stage, which carry the `at` values after the corner. It now leaves out `none` figures, which then count as misses, reads the `at` values, and fails a run whose figure line it cannot read.
 - The clock generator's dead time over 1.5 ns at ss was the only crossing miss that was mended (Clock generator, above). The others are the block budgets in signoff/pending.
+- `make crossings` on commit 5777606 ran the cut comparator and the light-load block at the crossings for the first time. The light-load block engages after eight decisions and decides every 80 ns at all four, and misses only its energy budget (27.6 to 38.6 fJ). The comparator's check decision takes 8.68 and 8.84 ns at the two slow crossings, under 9.5 ns, and its regulation threshold lies between 7.5 and 20.9 mV. Every miss there is a block budget that signoff/pending lists, and Ro at the slow crossing with low passives is 134.3 ohm on the redrawn switches.
 
 ## Run time
 
@@ -232,7 +233,7 @@ The 2 pJ budget now holds at ss_cold (1.945 pJ). At 1.7 V it is missed by 0.02 p
 
 The other whole-circuit rows (regulation, wake, load step, idle and shutdown), the mismatch runs, the model bench and the crossings were not rerun on this layout.
 
-The CI run on commit d2e3f73 read 69.98% at 300 uA. With the light-load block of attempt 8 (Light-load mode block) the same row read 70.05% in the CI run on commit 2ff53a5, so the stretch row is met, by 0.05 points. The block draws 1.18 uA of the 124 uA input in that run, because between toggles at 300 uA it decides on every edge.
+The CI run on commit d2e3f73 read 69.98% at 300 uA. With the light-load block of attempt 8 (Light-load mode block) the same row read 70.05% in the CI run on commit 2ff53a5, so the stretch row is met, by 0.05 points. The block draws 1.18 uA of the 124 uA input in that run, because at 300 uA the mode seldom engages and the block runs at its full-rate energy.
 
 ## Light-load mode block
 
@@ -515,7 +516,7 @@ The idle run gives no figure. With no load the stage does not toggle after 2.2 u
 
 ## Light-load efficiency
 
-At 10 uA the input splits between the stage, which delivers the output and goes through one whole toggle cycle in about 4 us, and the control, which runs whatever the load. The efficiency deck senses the supply of the stage, the clock generator, the comparator and the light-load block apart (bench efficiency, figures iin_stage_ua and so on). Every row below is `signoff sim signoff/railsc.toml efficiency --corner tt --samples 0 --at iload=10e-6` at 1.8 V with the stage extracted. Row 2 is the CI run on commit b4b5798, which the same command gave again on commit 53b6607 (cpu_s 447), and row 3 is the same command on the working tree of the next commit.
+At 10 uA the input splits between the stage, which delivers the output and goes through one whole toggle cycle in about 4 us, and the control, which runs whatever the load. The efficiency deck senses the supply of the stage, the clock generator, the comparator and the light-load block apart (bench efficiency, figures iin_stage_ua and so on). Every row below is `signoff sim signoff/railsc.toml efficiency --corner tt --samples 0 --at iload=10e-6` at 1.8 V with the stage extracted. Row 2 is the CI run on commit b4b5798, which the same command gave again on commit 53b6607 (cpu_s 447), and row 3 is the same command on the working tree of commit 2ff53a5, which the CI run on commit 5777606 gave again.
 
 | Attempt | Circuit | efficiency_pct | iin_ua | Stage / clock generator / comparator / light-load block (uA) |
 |---|---|---|---|---|
