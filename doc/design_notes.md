@@ -548,7 +548,7 @@ The resistor candidates used res_xhigh_po, which this design avoids, so even the
 
 Three attempts are recorded, with 41.45%, 46.57% and 46.75%. With the counter at the full swing of vin, a 0.6 um comparator and the mode's eight full-rate decisions after each request, efficiency_10u is out of reach, and it stands in signoff/pending with its best figure.
 
-The other light-load rows hold, with little margin: 60.31% at 30 uA against 60%, 66.72% at 100 uA against 65%, 1.92 uA at no load against 2 uA, and 48.61% and 40.41% at 10 uA at ss_cold and ff_hot against 40%. At ff_hot the stage draws 4.58 uA against 3.74 uA at tt for the same output, because its switches and decoupling leak at 85 C.
+The other light-load rows hold, with little margin, in the CI run on commit 5777606: 60.39% at 30 uA against 60%, 66.75% at 100 uA against 65%, 1.90 uA at no load against 2 uA, and 48.78% and 40.97% at 10 uA at ss_cold and ff_hot against 40%. At ff_hot the stage draws 4.60 uA against 3.74 uA at tt for the same output, because its switches and decoupling leak at 85 C.
 
 ## Model at light load
 
