@@ -35,22 +35,29 @@ build/synth/railsc_seq.json: rtl/railsc_seq.sv scripts/synth_seq.tcl
 build/synth/railsc_seq.spice: build/synth/railsc_seq.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< $(CELL_SPICE) $@
 
-# Drawn power stage
-layout: build/layout/railsc_stage.gds
+# Drawn blocks, one Magic script each
+BLOCKS := railsc_stage railsc_comparator railsc_clkgen railsc_lightload railsc_softstart
+layout: $(BLOCKS:%=build/layout/%.gds) build/layout/railsc_comparator_lvs.sp
 
-build/layout/railsc_stage.gds: layout/railsc_stage.tcl
-	@echo "layout: drawing railsc_stage"
+build/layout/%.gds: layout/%.tcl layout/paint.tcl
+	@echo "layout: drawing $*"
 	@mkdir -p build/layout
-	$(MAGIC) layout/railsc_stage.tcl > build/layout/magic.log 2>&1 || (cat build/layout/magic.log; false)
-	@grep "^layout:" build/layout/magic.log
-	@if grep -q "problems occurred" build/layout/magic.log; then grep -B2 "problems occurred" build/layout/magic.log; false; fi
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || (cat build/layout/$*.log; false)
+	@grep "^layout:" build/layout/$*.log
+	@if grep -q "problems occurred" build/layout/$*.log; then grep -B2 "problems occurred" build/layout/$*.log; false; fi
+
+# Comparator schematic for LVS, without the estimated wire loads that the
+# whole circuit still simulates
+build/layout/railsc_comparator_lvs.sp: spice/railsc_comparator.sp
+	@mkdir -p build/layout
+	grep -v '^CW' $< > $@
 
 # LVS of a copy with the substrate cut under every n-device ring, so that a
 # ring which reaches vss only through the substrate shows as an open. It is
 # kept apart from layout, so that a planted layout fault still builds.
 layout-check: build/layout/check/lvs.ok
 
-build/layout/check/lvs.ok: layout/railsc_stage.tcl spice/railsc_stage.sp
+build/layout/check/lvs.ok: layout/railsc_stage.tcl layout/paint.tcl spice/railsc_stage.sp
 	@echo "layout-check: extracting the copy with cut substrate"
 	@rm -rf build/layout/check && mkdir -p build/layout/check
 	LAYOUT_CHECK=1 LAYOUT_OUT=build/layout/check $(MAGIC) layout/railsc_stage.tcl \
@@ -65,9 +72,11 @@ build/layout/check/lvs.ok: layout/railsc_stage.tcl spice/railsc_stage.sp
 	    echo "layout-check: LVS mismatch, see build/layout/check/lvs.report"; false; \
 	fi
 
-# Picture of the layout for the documents
-layout-png: build/layout/railsc_stage.gds scripts/layout_png.py
-	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/railsc_stage.gds -rd png=doc/railsc_stage_layout.png
+# Pictures of the drawn blocks for the documents
+layout-png: $(BLOCKS:%=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
 
 # Datasheet plots from a finished signoff run of signoff/railsc.toml
 datasheet:

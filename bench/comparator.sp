@@ -2,7 +2,7 @@
 .csparam vhalf = {vdd/2}
 
 * device under test
-Xdut clk run run check inp inn req above vin 0 railsc_comparator
+Xdut clk run run check inp inn req above vin vin_clock vin_tail 0 railsc_comparator
 
 * check decisions as the sequencer gives them: one clock period in four, moved
 * just after the falling clk edge, through a kit buffer and its wire
@@ -14,6 +14,8 @@ Ccheck check 0 10f
 
 * supply, clock and enable
 Vvin vin 0 {vdd}
+Vclock vin_clock 0 {vdd}
+Vtail vin_tail 0 {vdd}
 Vclk clk_src 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 Rclk clk_src clk 100
 Vrun run_src 0 pwl(0 0 22n 0 22.15n {vdd})
@@ -36,19 +38,7 @@ Creq req 0 10f
 Cabove above 0 3f
 
 .control
-save v(clk) v(req) v(above) v(inp) v(inn) i(Vvin)
-
-* save the drain currents of the PMOS whose sources sit on vin, by group
-* clock: clock gate pull-ups and the eval and latch reset inverters. tail: recharge of ctail
-* and ctailcheck, which replaces the charge that the pair drew into common and the integration
-* and latch nodes. logic: output, request, force and hold gates and the check controls. The
-* other PMOS reach vin only through their wells, or have every pin on vin (F1 to F7).
-set clockgroup = ( xmg3 xmg4 xme2 xme4 )
-set tailgroup = ( xmt1 xmt4 )
-set logicgroup = ( xmq2 xmq4 xmq6 xmq8 xmh5 xmh7 xmh8 xmp5 xmk2 xms4 xms5 )
-foreach device $clockgroup $tailgroup $logicgroup
-  save @m.xdut.{$device}.msky130_fd_pr__pfet_01v8[id] @m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds]
-end
+save v(clk) v(req) v(above) v(inp) v(inn) i(Vvin) i(Vclock) i(Vtail)
 
 * ramp inp down by 0.5 mV per clock period until the first decision below the threshold
 stop when time > 300n when v(above) < $&vhalf
@@ -125,7 +115,8 @@ let windowend = window + 200n
 meas tran t20 trig v(clk) val=$&vhalf rise=1 td=$&edge20 targ v(req) val=$&vhalf rise=1 td=$&edge20 > /dev/null
 meas tran tbelow trig v(clk) val=$&vhalf rise=1 td=$&edgebelow targ v(req) val=$&vhalf rise=1 td=$&edgebelow > /dev/null
 meas tran tabove trig v(clk) val=$&vhalf rise=1 td=$&edgeabove targ v(above) val=$&vhalf rise=1 td=$&edgeabove > /dev/null
-meas tran charge integ i(Vvin) from=$&window to=$&windowend > /dev/null
+let supply = i(Vvin) + i(Vclock) + i(Vtail)
+meas tran charge integ supply from=$&window to=$&windowend > /dev/null
 if charge >= 0
   echo "no supply charge read"
   quit 1
@@ -141,32 +132,21 @@ let belowend = belowstart + 100n
 let chargeabove = 1
 let chargewide = 1
 let chargebelow = 1
-meas tran chargeabove integ i(Vvin) from=$&abovestart to=$&aboveend > /dev/null
-meas tran chargewide integ i(Vvin) from=$&abovewidestart to=$&abovewideend > /dev/null
-meas tran chargebelow integ i(Vvin) from=$&belowstart to=$&belowend > /dev/null
+meas tran chargeabove integ supply from=$&abovestart to=$&aboveend > /dev/null
+meas tran chargewide integ supply from=$&abovewidestart to=$&abovewideend > /dev/null
+meas tran chargebelow integ supply from=$&belowstart to=$&belowend > /dev/null
 
-* split the charge of the decisions 15 mV above among the groups
-* ngspice gives a kit MOS's id at whichever pin is its drain at the time, so the sign of
-* vds turns it into the current that the source pin, on vin, draws. Over whole periods the
-* displacement currents cancel, and the channel currents add up to i(Vvin).
-let clockcurrent = 0 * time
-let tailcurrent = 0 * time
-let logiccurrent = 0 * time
-foreach device $clockgroup
-  let clockcurrent = clockcurrent + @m.xdut.{$device}.msky130_fd_pr__pfet_01v8[id] * ((@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds] gt 0) - (@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds] lt 0))
-end
-foreach device $tailgroup
-  let tailcurrent = tailcurrent + @m.xdut.{$device}.msky130_fd_pr__pfet_01v8[id] * ((@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds] gt 0) - (@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds] lt 0))
-end
-foreach device $logicgroup
-  let logiccurrent = logiccurrent + @m.xdut.{$device}.msky130_fd_pr__pfet_01v8[id] * ((@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds] gt 0) - (@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds] lt 0))
-end
+* split the charge of the decisions 15 mV above among the supply pins
+* vin_clock feeds the clock gate pull-ups and the eval and latch reset inverters, vin_tail
+* the recharge of ctail and ctailcheck, which replaces the charge that the pair drew into
+* common and the integration and latch nodes, and vin the output, request, force and hold
+* gates, the check controls and every well.
 let chargeclock = 1
 let chargetail = 1
 let chargelogic = 1
-meas tran chargeclock integ clockcurrent from=$&abovestart to=$&aboveend > /dev/null
-meas tran chargetail integ tailcurrent from=$&abovestart to=$&aboveend > /dev/null
-meas tran chargelogic integ logiccurrent from=$&abovestart to=$&aboveend > /dev/null
+meas tran chargeclock integ i(Vclock) from=$&abovestart to=$&aboveend > /dev/null
+meas tran chargetail integ i(Vtail) from=$&abovestart to=$&aboveend > /dev/null
+meas tran chargelogic integ i(Vvin) from=$&abovestart to=$&aboveend > /dev/null
 
 * start the check decisions while the check train is low
 let checkstart = 80n * (floor((tend - 5n) / 80n) + 1) + 5n
@@ -315,16 +295,12 @@ if chargeabove < 0 and chargewide < 0 and chargebelow < 0
   echo "energy_above_40mv_fj = $&energy_above_40mv_fj"
   echo "energy_below_fj = $&energy_below_fj"
   if chargeclock < 0.5 and chargetail < 0.5 and chargelogic < 0.5
-    let energy_clock_fj = chargeclock * $&vhalf * 2 / 5 * 1e15
-    let energy_tail_fj = chargetail * $&vhalf * 2 / 5 * 1e15
-    let energy_logic_fj = chargelogic * $&vhalf * 2 / 5 * 1e15
-    let energy_other_fj = energy_above_fj - energy_clock_fj - energy_tail_fj - energy_logic_fj
+    let energy_clock_fj = -chargeclock * $&vhalf * 2 / 5 * 1e15
+    let energy_tail_fj = -chargetail * $&vhalf * 2 / 5 * 1e15
+    let energy_logic_fj = -chargelogic * $&vhalf * 2 / 5 * 1e15
     echo "energy_clock_fj = $&energy_clock_fj"
     echo "energy_tail_fj = $&energy_tail_fj"
     echo "energy_logic_fj = $&energy_logic_fj"
-    if abs(energy_other_fj) > 0.02 * energy_above_fj
-      echo "energy_other_fj = $&energy_other_fj"
-    end
   else
     echo "the energy split was not read"
   end

@@ -44,7 +44,7 @@ Vabove above_source 0 0.56
 Rabove above_source inp 1k
 Vreference reference_source 0 0.5
 Rreference reference_source inn 1k
-Xcomparator clk run decide 0 inp inn comparator_req above vin_comparator 0 railsc_comparator
+Xcomparator clk run decide 0 inp inn comparator_req above vin_comparator vin_comparator vin_comparator 0 railsc_comparator
 Ccomparator_req comparator_req 0 10f
 Cabove above 0 3f
 

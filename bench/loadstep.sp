@@ -2,13 +2,16 @@ Railsc load step bench
 
 * In light-load mode the comparator decides on one clock edge in four, so a
 * step that lands just after a slow decision waits longest for the next one.
-* The deck runs to tready, checks that the mode is engaged, waits for the
-* divided enable to rise (on a falling clock edge) and puts the step on the
-* falling edge after that decision, once the decision has settled. tstop only
-* bounds the record, which ends 1.5 us after the step.
+* The deck runs to tready, waits there for the mode to engage if a request
+* has just left it, waits for the divided enable to rise (on a falling clock
+* edge) and puts the step on the falling edge after that decision, once the
+* decision has settled. tstop only bounds the record, which ends 1.5 us after
+* the step.
 .param tready=2.9u
-.param tstop={tready + 1.7u}
+.param tengage=1u
+.param tstop={tready + tengage + 1.7u}
 .csparam tready={tready}
+.csparam tlatest={tready + tengage}
 .csparam vhalf={vdd/2}
 
 .model seq_model d_cosim simulation="$ROOT/build/cosim/railsc_seq_cosim.so"
@@ -32,8 +35,15 @@ Bload load 0 I = v(step) * tanh(v(load)/50m)
 stop when time > $&tready
 run
 delete all
+* A request in the last eight decisions leaves the mode off for a while
 if v(xdut.xcore.light)[length(time) - 1] < $&vhalf
-  echo "light-load mode not engaged at the step's earliest time"
+  stop when v(xdut.xcore.light) > $&vhalf
+  stop when time > $&tlatest
+  resume
+  delete all
+end
+if v(xdut.xcore.light)[length(time) - 1] < $&vhalf
+  echo "light-load mode not engaged within 1 us of the step's earliest time"
   quit 1
 end
 

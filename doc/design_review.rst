@@ -227,9 +227,14 @@ the landed circuit before either was built.
      - breaks LVS, or pgood fails at ss_cold
      - One n-well per body net, at least 1.27 um apart, as the plan for the
        drawn comparator gives it.
-     - Not built yet: the comparator is still a schematic, and its drawing
-       stands in signoff/pending (layout:comparator) with its LVS in its own
-       configuration of kind analog.
+     - LVS in signoff/railsc_comparator.toml, with the pair in one ABBA
+       group on its own common well, the check fingers in two xsource wells
+       beside it and the parked dummies in the vin well, and the planted
+       layout fault comparator_centroid, caught by LVS there. pgood at
+       ss_cold on the extracted comparator is not met: the whole circuit
+       still simulates the comparator's schematic, because on the extracted
+       netlist the check search finds no flip at ss_cold
+       (layout:comparator_adopted in signoff/pending).
    * - R21
      - pgood at ss_cold, 400 uA, 1.7 V with the comparator drawn. Long
        integration nodes add 3 to 5 fF to nodes of about 20 fF, so the check
@@ -237,9 +242,12 @@ the landed circuit before either was built.
      - pgood fails at ss_cold
      - xp and xn span only the pair's group, and the drawn comparator's own
        row holds the check clock-to-above under 9.5 ns at ss_cold.
-     - Today bench ``comparator`` (``tcheck_20mv_ns`` at ss_cold) and rows
-       pgood_in_regulation and flow_setup_slack on the schematic; the drawn
-       comparator's row stands in signoff/pending (layout:comparator).
+     - Row check_clock_to_above of signoff/railsc_comparator.toml on the
+       extracted comparator: 6.80 and 6.28 ns at tt and ff_hot, and not
+       printed at ss_cold, where the check search finds no flip, so the row
+       stands in signoff/pending. xp and xn span only the pair's group but
+       carry 5.6 and 5.3 fF. pgood_in_regulation and flow_setup_slack still
+       run on the comparator's schematic.
    * - R22
      - CI time with the light-load rows. Efficiency decks of 14, 9 and 6 us,
        the idle row, and the agreement at 10 and 30 uA at every corner add

@@ -18,8 +18,10 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# The comparator's check decision can take most of the clk-high phase (up to
-# 9.3 ns at the slow crossings), so above is given 9.5 ns.
+# The comparator's check decision can take most of the clk-high phase. Its
+# row check_clock_to_above in signoff/railsc_comparator.toml holds the
+# extracted comparator's clock-to-above time under 9.5 ns at every corner,
+# so above is given that 9.5 ns.
 set_input_delay -max 9.5 -clock clk [get_ports above]
 set_input_delay -min 0.0 -clock clk [get_ports above]
 set_output_delay 4.0 -clock clk [all_outputs]

@@ -1,43 +1,8 @@
 # Railsc power stage layout
 
 set top railsc_stage
-set out build/layout
-if {[info exists env(LAYOUT_OUT)]} { set out $env(LAYOUT_OUT) }
 set check [expr {[info exists env(LAYOUT_CHECK)] && $env(LAYOUT_CHECK) eq "1"}]
-file mkdir $out
-drc off
-snap internal
-
-# Geometry helpers, all in um on the 5 nm grid
-proc um {v} { return [format %.3fum [expr {round($v * 200.0) / 200.0}]] }
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
-
-# Paint a via with both metals around it. Magic fills a large via box with
-# an array of cuts, so one box per crossing is enough.
-proc via {type x0 y0 x1 y1} {
-    set metals {mcon {li m1} via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}}
-    foreach metal [dict get $metals $type] {
-        rect $metal [expr {$x0 - 0.06}] [expr {$y0 - 0.06}] [expr {$x1 + 0.06}] [expr {$y1 + 0.06}]
-    }
-    rect $type $x0 $y0 $x1 $y1
-}
-
-# Stack from m1 up to m3 on a square around a point
-proc stack {x y {half 0.2}} {
-    via via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    via via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc place {cell x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0
-}
-
-proc snap5 {v} { return [expr {round($v / 0.005) * 0.005}] }
+source [file join [file dirname [info script]] paint.tcl]
 
 # Supply rails along the bottom edge, m4
 set rails {vss {0 8} vin {10 18} vout {20 28} p1 {30 32} p2 {33 35}}
@@ -506,10 +471,6 @@ if {$check} {
     ext2spice -o ${top}_check.spice
     puts "layout: extracted the check copy to $out/${top}_check.spice"
 } else {
-    load $top
-    select top cell
-    puts "layout: $top is [expr {[box width] * 0.005}] um x [expr {[box height] * 0.005}] um"
-    gds write $out/$top.gds
-    puts "layout: wrote $out/$top.gds"
+    write_layout
 }
 quit -noprompt

@@ -8,7 +8,7 @@ import re
 import subprocess
 import sys
 
-from railsc import model, post
+from railsc import model, noise, post
 from railsc.waves import WaveError, read_waves
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -105,6 +105,11 @@ def simulate(bench, folder, header, netlist, cells, load=None):
     if errors:
         raise BenchError(f"{bench}: {errors[0]}")
     figures = read_figures(text)
+    if bench == "comparator_noise":
+        try:
+            figures.update(noise.figures(folder)[0])
+        except noise.NoiseError as error:
+            raise BenchError(f"{bench}: {error}") from error
     missing = [name for name in REQUIRED.get(bench, ()) if name not in figures]
     if missing:
         raise BenchError(f"{bench} printed no {', '.join(missing)}, see {folder / 'run.log'}")

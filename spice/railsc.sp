@@ -21,7 +21,7 @@ Xbuf_pgood pgood_q vss vss vin vin pgood sky130_fd_sc_hd__buf_2
 
 * analog blocks
 Xsoftstart vref ref ss_release ss_bypass vin vss railsc_softstart
-Xcomparator clk run decide check vout ref req above vin_comparator vss railsc_comparator
+Xcomparator clk run decide check vout ref req above vin_comparator vin_comparator vin_comparator vss railsc_comparator
 Xlightload clk run pgood req decide light vin_mode vss railsc_lightload
 Xclkgen req run p1 p2 vin_clkgen vss railsc_clkgen
 Xstage p1 p2 vout vin_stage vss railsc_stage

@@ -71,32 +71,25 @@ XMB2BP p2 drive2 vin vin sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=1
 
 * Delay p1 back into the phase 2 gate
 * The dead time is this delay plus the gate and buffer, since the loop closes at p1.
-XMF1AN delay1_a p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
-XMF1AP delay1_a p1 vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
-XMF1BN delay1_b delay1_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
-XMF1BP delay1_b delay1_a vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
-XMF1CN delay1_c delay1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
-XMF1CP delay1_c delay1_b vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
-XMF1DN late1 delay1_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
-XMF1DP late1 delay1_c vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
+* The channel is 0.3 um because the drawn loop carries about 1 fF of wiring on
+* each of its nodes, which a 0.4 um chain would turn into 1.6 ns at ss_cold.
+XMF1AN delay1_a p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
+XMF1AP delay1_a p1 vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
+XMF1BN delay1_b delay1_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
+XMF1BP delay1_b delay1_a vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
+XMF1CN delay1_c delay1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
+XMF1CP delay1_c delay1_b vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
+XMF1DN late1 delay1_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
+XMF1DP late1 delay1_c vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
 
 * Delay p2 back into the phase 1 gate
-XMF2AN delay2_a p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
-XMF2AP delay2_a p2 vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
-XMF2BN delay2_b delay2_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
-XMF2BP delay2_b delay2_a vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
-XMF2CN delay2_c delay2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
-XMF2CP delay2_c delay2_b vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
-XMF2DN late2 delay2_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
-XMF2DP late2 delay2_c vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
-
-* Add estimated wire loads
-CW1 run_b vss 3f
-CW2 clock vss 2f
-CW3 clock_b vss 2f
-CW4 select1 vss 2f
-CW5 select2 vss 2f
-CW6 late1 vss 2f
-CW7 late2 vss 2f
+XMF2AN delay2_a p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
+XMF2AP delay2_a p2 vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
+XMF2BN delay2_b delay2_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
+XMF2BP delay2_b delay2_a vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
+XMF2CN delay2_c delay2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
+XMF2CP delay2_c delay2_b vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
+XMF2DN late2 delay2_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel sets the dead time
+XMF2DP late2 delay2_c vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for even edges
 
 .ends railsc_clkgen

@@ -1,11 +1,14 @@
 * Railsc clocked comparator
-.subckt railsc_comparator clk run decide check inp inn req above vin vss
+.subckt railsc_comparator clk run decide check inp inn req above vin vin_clock vin_tail vss
+
+* The clock gate and reset pull-ups draw from vin_clock and the tail recharge from vin_tail,
+* which the macro joins to vin, so that a bench can sense each share of a decision apart.
 
 * Gate the clock with decide, which is run in every cycle but the skipped ones of light-load mode
 XMG1 reset clk gate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps the clk pin light, reset carries a 1.4 um tail gate
 XMG2 gate1 decide vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, as G1
-XMG3 reset clk vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the rising edge only ends a decision
-XMG4 reset decide vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMG3 reset clk vin_clock vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the rising edge only ends a decision
+XMG4 reset decide vin_clock vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * Derive the evaluate phase and the delayed latch reset
 * The latch reset rises through a weak pull-up, so the latch is cleared only after the tail
@@ -14,14 +17,14 @@ XMG4 reset decide vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.12
 * Note that a latch released together with the tail switch decides on its own imbalance,
 * which put the ff_hot trip point 10 mV low.
 XME1 eval reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XME2 eval reset vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, eval carries only the recharge switch and the reset inverter
+XME2 eval reset vin_clock vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, eval carries only the recharge switch and the reset inverter
 XME3 latchreset eval lrstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack of two with E5, delays the latch release
 XME5 lrstack vin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on, halves the pull-down of E3
-XME4 latchreset eval vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak on purpose, sets the reset delay
+XME4 latchreset eval vin_clock vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak on purpose, sets the reset delay
 
 * Charge-limited tail
 XC1 ctail vss sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ about 120 fF, sets the charge of a decision, smallest that keeps ss_cold timing
-XMT1 ctail eval vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ recharges ctail within the low phase at ss_cold
+XMT1 ctail eval vin_tail vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ recharges ctail within the low phase at ss_cold
 XMT2 common reset ctail vin sky130_fd_pr__pfet_01v8 w=1.4 l=0.6 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ tail switch, 1.2 um moves the ff_hot trip point 1 mV low
 
 * Extra tail charge for check decisions
@@ -31,7 +34,7 @@ XMT2 common reset ctail vin sky130_fd_pr__pfet_01v8 w=1.4 l=0.6 ad=0.406 as=0.40
 * so regulation decisions draw nothing from it.
 XC2 ctailcheck vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ about 410 fF, a check decision at ss_cold finishes within clk high
 XMT3 ctail checkb ctailcheck vin sky130_fd_pr__pfet_01v8 w=1.0 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes the tail current with little drop
-XMT4 ctailcheck check vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, three clock periods to recharge
+XMT4 ctailcheck check vin_tail vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, three clock periods to recharge
 
 * Input pair
 * The inp side carries 5 x 3.2 + 1.1 um against 4 x 3.2 um on the inn side (ratio 1.34), so it
@@ -136,6 +139,8 @@ XMQ3 above aboveb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.12
 XMQ4 above aboveb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * Estimated wire loads
+* These stay while the whole circuit simulates this schematic. LVS of the drawn
+* comparator runs against a copy without them, which make writes.
 CWcommon common vss 3f
 CWxp xp vss 1f
 CWxn xn vss 1f

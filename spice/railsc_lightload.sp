@@ -120,13 +120,4 @@ XMD3P decide_b slot decide_stack vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.
 XMD4N decide decide_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, about 9 fF has the clock-low phase to settle
 XMD4P decide decide_b vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, short for less load on decide_b
 
-* Add estimated wire loads
-CW1 clear_b vss 2f
-CW2 count0 vss 1f
-CW3 count1 vss 1f
-CW4 first1_set vss 0.5f
-CW5 slot vss 1f
-CW6 light_b vss 1f
-CW7 decide_b vss 1f
-
 .ends railsc_lightload

@@ -24,8 +24,4 @@ XC ref vss sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 3 pF, tau 0.33 us with R a
 * discharge switch, holds ref at 0 V in shutdown
 XMD ref rel_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears 3 pF in well under 1 us
 
-* estimated wire loads
-Cw_ref ref vss 10f $ estimated wire load, ref runs to the comparator
-Cw_vsw vref_sw vss 5f $ estimated wire load
-
 .ends railsc_softstart

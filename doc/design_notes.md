@@ -82,6 +82,84 @@ The check copy of `make layout-check` paints the substrate cut under every n-dev
 
 On the extracted stage at 1.7 V and 400 uA (`signoff run signoff/railsc_stage.toml`), vout_t20_mv is 522.6, 517.1 and 521.6 mV at tt, ss_cold and ff_hot, and Cb1 and Cb2 are 0.80, 0.72 and 0.90% of C1. The gate energy rose from 1.60 pJ on the schematic without wire loads to 2.10, 2.03 and 2.21 pJ, over the 2 pJ budget at every corner, because the drawn gate straps and driver wiring add capacitance on g1 to g7. The straps from each array column to its bus have equal length, but the path along the bus to the switch still differs between columns. A stage bench run takes about 20 s of CPU on the extracted netlist against 10 s on the schematic, because the switch fingers are extracted as separate devices (164 MOS against 54 instances, as first drawn).
 
+## Drawn blocks
+
+The comparator, the clock generator, the light-load block and the soft-start are drawn by layout/railsc_comparator.tcl, layout/railsc_clkgen.tcl, layout/railsc_lightload.tcl and layout/railsc_softstart.tcl. Each places the kit's generators and joins them with straight straps, and each sources layout/paint.tcl, which holds the painting helpers that the stage script used to carry and the GDS writer. Each block has its own configuration of kind analog. The figures below come from `signoff run signoff/railsc_BLOCK.toml -j 2` and `signoff sim` on the working tree that became the commit of these notes, before its CI run.
+
+| Block | Size (um) | LVS area (um2) | Own rows | Result |
+|---|---|---|---|---|
+| railsc_comparator | 63.9 x 19.1 | 1220.7 | threshold, threshold_check, check_clock_to_above | DRC and LVS clean, rows missed at ss_cold |
+| railsc_clkgen | 27.1 x 11.8 | 321.0 | dead_time_12, dead_time_21 | SIGNOFF PASS |
+| railsc_lightload | 32.7 x 8.5 | 280.4 | light_interval | SIGNOFF PASS |
+| railsc_softstart | 42.5 x 39.9 | 1692 | time_constant | SIGNOFF PASS |
+
+The clock generator, light-load block and soft-start are simulated extracted in every whole-circuit bench of signoff/railsc.toml. The comparator is not, for the reason under Comparator below.
+
+### Clock generator
+
+The two phase paths are drawn alike in two rows mirrored about a shared vss rail, so p1 and p2 carry 6.76 and 7.03 fF of wiring. The dead time is set by the delay chains, and every fF on a delay node adds about 0.042 ns at ss_cold.
+
+| Drawing | dead12_ns / dead21_ns at ss_cold | Cause | Fix |
+|---|---|---|---|
+| first | 1.81 / 1.82 | the loop nodes carried 1.5 to 4 fF, from a tall channel and on1 and on2 running over the delay chains | each chain beside the gate it feeds, no PMOS gate head in the chains and buffers, p1 and p2 on m3 over the vin rails |
+| second, l = 0.4 um | 1.59 / 1.61 | the remaining wiring of the loop, about 1 fF a node | delay devices at l = 0.3 um |
+| second, l = 0.3 um | 1.37 / 1.38 | | |
+
+The extracted dead times are 0.99 / 1.00 ns at tt and 0.77 / 0.77 ns at ff_hot. DRC also asked for the row n-well to be lowered over the generator's wells of the 2 um PMOS (nwell.2a, hvi.5), larger head pads on NMOS reached only through poly (m1.6), and the well edge moved back from the NMOS (diff/tap.9). clock, clock_b and select2 still carry about 7.5 to 8 fF against the 2 fF that the schematic estimated, and the generator draws 1.59 pJ a toggle at tt against 1.31 pJ before.
+
+### Soft-start
+
+The MIM covers the block, with the resistor and switches under its vss bottom plate. MD, MB and MS share one strip of three gates, so ref and vref_sw are each one diffusion. The kit's res_high_po generator draws no dummy ends, so the resistor is six segments, with the outer two tied to the ring. Magic books 132.9 fF of the MIM's own fringe on ref, which raises tau by 4.5%: 0.375, 0.449 and 0.307 us at tt, ss_cold and ff_hot against 0.358, 0.432 and 0.292 us on the schematic. capm.2b moved the top-plate exit 1.3 um west of the plate, and capm.8 and capm.11 put the bottom plate's vss tie below its lower edge, since no via2 may lie under the MIM.
+
+### Light-load block
+
+Every fF on a node that switches in light-load mode costs 1.7 fJ a cycle on first0 or count0, 2.0 fJ on second0 and 0.8 to 0.9 fJ on slot or first1. The extracted devices alone, with every wiring capacitor removed, give 28.35 fJ at tt against 27.92 fJ on the schematic, so the excess is wiring.
+
+| Drawing | energy_fj tt / ss_cold / ff_hot | energy_full_fj tt |
+|---|---|---|
+| schematic, no wiring | 27.92 / 24.14 / 34.40 | 34.98 |
+| schematic, 7.5 fF of estimates (before) | 31.9 | |
+| first, six tracks between the rows | 68 | |
+| second, three levels between the rows | 59.45 / 51.93 / 69.51 | 87.12 |
+| third, bits 0 and 1 in standard-cell style with shared n and p gates on one poly line, li1 straps, mcon only where pinned | 47.48 / 41.48 / 56.61 | 73.80 |
+
+In the third drawing clk carries 1.38 fF, first0 0.79, second0 1.71, count0 2.38, count1 1.82, slot 4.22 and clear_b 10.59 fF. The bits alone still take about 13 fJ of wiring, while the rows below allow about 3.5 fJ above 31.9 fJ in all. interval_ns is 80 and engage_decisions 8 at every corner. The leave times double (0.58, 0.81 and 0.43 ns on a request at tt, ss_cold and ff_hot), which is still within a clock-low phase. Along the way DRC asked for a larger clk pad (met1.6), 0.235 um from a poly contact to p diffusion (licon.9, psdm.5a), a filled notch between a 0.15 and a 0.25 um gate (poly.2), and more room at the pass devices (met1.2, met2.5).
+
+### Comparator
+
+The pair is one ABBA row of ten 3.2 um fingers (A B B A A D1 B A A B) with a short row for the 1.1 um fingers A6 and D2, both sides on one centroid, in its own common well. The check fingers sit four on the west and three on the east of it, each group with half of S3 in its own xsource well. S1 and S2 have their own wells under the pair, and F1 to F7, S4 and S5 share the vin well. The tail capacitors are west of the check fingers, and xp and xn run mirrored across the pair only. The planted layout fault comparator_centroid contacts the east inn finger on the inp row, and LVS reports it.
+
+| Figure (bench comparator) | Extracted tt / ss_cold / ff_hot | Schematic with estimates |
+|---|---|---|
+| threshold_mv (row 8 to 24) | 14.58 / 3.11 / 19.54 | 15.49 / 11.03 / 20.48 |
+| threshold_check_mv (row -25 to -8) | -17.83 / none / -10.76 | -18.68 / -20.83 / -10.02 |
+| tcheck_20mv_ns (row at most 9.5) | 6.80 / none / 6.28 | 5.29 / 8.47 / 4.57 |
+| tclk_req_20mv_ns | 6.16 / 9.61 / 5.68 | 4.83 / 7.63 / 4.30 |
+| energy_above_fj | 191.1 / 145.0 / 234.3 | 149.2 / 112.6 / 185.3 |
+
+At ss_cold the regulation trip point falls to 3.1 mV, and the check search finds no flip, so neither check figure is printed. Removing the extracted capacitance of dp and dn alone brings ss_cold back to 12.5 mV and 9.04 ns, with the check trip point at -9.8 mV, and an ideal latch node of 1.5 fF still leaves the check trip point at +4.2 mV, so the circuit must be retuned for the drawn capacitance. The wiring is 3 to 7 times the estimates: xp 5.57 fF, xn 5.27, dp 3.03, dn 2.88, reset 3.88, eval 4.59, latchreset 3.37 and common 22.58 fF, of which 10.05 fF is the pair's well to substrate. The first cut had xp and xn at 7.7 fF and dp and dn at 5.5 fF, because ring sides under the channel tracks and neighbouring tracks coupled the clock nodes. The channel now holds three tracks, with static nets between clock nets and check, checkb and force on m4.
+
+Because the drawn comparator gives no check decision at ss_cold, pgood would not rise there, and the load step, which waits for a light-load decision, would find none. The comparator cell in signoff/railsc.toml therefore keeps its schematic with the estimated wire loads, and LVS of the drawing runs against a copy without them (build/layout/railsc_comparator_lvs.sp, written by make).
+
+### Whole circuit
+
+With the clock generator, light-load block and soft-start extracted and the comparator on its schematic, `signoff sim signoff/railsc.toml efficiency --corner tt --samples 0 --at iload=10e-6,30e-6,100e-6` gave 44.41%, 57.94% and 65.10%, the same bench at ss_cold and ff_hot at 10 uA 44.90% and 37.87%, and bench idle 2.34 uA in light-load mode at tt. efficiency_30u, efficiency_10u_corners and idle_current_light are therefore missed, and signoff/pending lists them. The model bench at tt gave model_efficiency_10u 43.98% and agreement_10u_pp 0.44.
+
+The load step at ss_cold first stopped with "light-load mode not engaged at the step's earliest time". With the clock generator and the soft-start both extracted, a request fell within eight decisions of 2.9 us, so the mode had left and not yet come back. Each block alone passed. The bench now waits up to 1 us past 2.9 us for the mode to engage before it places the step.
+
+### Time first
+
+Each row is `signoff sim CONFIG efficiency --corner tt --samples 0 --at iload=10e-6`, with CONFIG a copy of signoff/railsc.toml in build/ that gives one more cell its layout. The runs shared the machine with two to five other simulations, which moves cpu_s by a tenth or more, so the rows compare only roughly.
+
+| Extracted beside the stage | cpu_s | Other runs at the time |
+|---|---|---|
+| none (schematic blocks) | 217.7 | 2 |
+| soft-start | 230.6 | 2 |
+| clock generator | 308.0 | 4 |
+| light-load block | 302.7 | 4 |
+| comparator, first cut | 362.7 | 4 |
+| clock generator, light-load block, soft-start | 401.2 | 6 |
+
 ## Comparator check threshold
 
 pgood comes from check decisions at a threshold about 30 mV under the regulation threshold. With check high, seven extra 3.2 um fingers on the inn side join the pair through a drain switch and a source switch, and an xp dummy switch with seven dummy drains keeps the integration nodes matched. With check low, the fingers are parked at vin and load neither xn nor common, so the regulation figures do not move.
