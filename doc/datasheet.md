@@ -2,9 +2,9 @@
 
 Railsc converts a 1.7 to 1.9 V supply into a regulated 0.50 V rail for loads of 10 to 400 uA. It is a 3:1 Dickson switched-capacitor converter with two 100 pF MIM flying capacitors and about 590 pF of on-chip output decoupling. A clocked comparator decides on each rising clock edge whether the stage toggles, so the switching frequency follows the load, up to one toggle per 20 ns clock period (25 MHz full period). At light load a light-load mode lets the comparator decide on only one clock edge in four.
 
-The power stage is drawn (569.2 x 458.0 um) and every whole-circuit figure below is simulated with the stage extracted from its layout. The comparator, light-load block, clock generator and soft-start are schematics with estimated wire loads. The efficiency over the whole load range comes from an output-impedance model whose parameters are simulated on those same netlists at each corner, and the model is checked against the transistors at 300 uA at every corner and at 10 uA at tt.
+Every analog block is drawn. The whole-circuit figures below are simulated with the power stage, clock generator, light-load block and soft-start extracted from their layouts, and with the comparator as its schematic with estimated wire loads, because the drawn comparator misses its trip points at ss_cold. The efficiency over the whole load range comes from an output-impedance model whose parameters are simulated on those same netlists at each corner, and the model is checked against the transistors at 300 uA at every corner and at 10 uA at tt.
 
-Unless a figure names another run, it comes from `signoff run` on signoff/railsc.toml and signoff/railsc_stage.toml inside `.ci/run` on a clean clone of commit 5777606 (2026-12-23, 8 cores). The run met every row except efficiency_10u (46.75% against 50%), which signoff/pending lists, and it met both stretch rows. The curves are drawn by `make datasheet` (scripts/datasheet_plots.py) from the run folders of that run.
+Unless a figure names another run, it comes from `signoff run` on the configurations in signoff/ inside `.ci/run` on a clean clone of commit b1e296b (2026-12-23, 8 cores). The run met every locked row. It missed four rows of the project's own, efficiency_10u (44.41% against 50%), efficiency_30u (57.94% against 60%), efficiency_10u_corners (37.87% at ff_hot against 40%) and idle_current_light (2.34 uA against 2 uA), which signoff/pending lists, and the stretch row efficiency_300u_stretch (68.80% against 70%). The curves are drawn by `make datasheet` (scripts/datasheet_plots.py) from the run folders of that run.
 
 ## Operation
 
@@ -78,21 +78,21 @@ Each parameter is simulated at the corner by the model bench (railsc/model_bench
 
 | Figure at 1.8 V | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Least efficiency from 100 to 400 uA (%) | 65.9 | 68.0 | 63.3 | at least 50 (model_efficiency) |
-| Efficiency at 300 uA, model (%) | 70.69 | 71.97 | 68.85 | |
-| Efficiency at 300 uA, transistors (%) | 70.05 | 71.51 | 67.69 | |
-| Agreement at 300 uA (pp) | 0.64 | 0.46 | 1.16 | at most 3 (model_agreement) |
-| Mean output at 300 uA, model / transistors (mV) | 518.7 / 518.2 | 517.4 / 518.1 | 520.3 / 522.2 | |
+| Least efficiency from 100 to 400 uA (%) | 64.0 | 66.2 | 61.3 | at least 50 (model_efficiency) |
+| Efficiency at 300 uA, model (%) | 69.51 | 70.82 | 67.63 | |
+| Efficiency at 300 uA, transistors (%) | 68.80 | 70.28 | 66.44 | |
+| Agreement at 300 uA (pp) | 0.71 | 0.54 | 1.19 | at most 3 (model_agreement) |
+| Mean output at 300 uA, model / transistors (mV) | 518.7 / 517.4 | 517.4 / 517.8 | 520.3 / 522.0 | |
 | Switching frequency at 300 uA, model (MHz) | 7.18 | 6.40 | 8.28 | |
-| Toggle step at 300 uA, model (mV) | 28.1 | 30.9 | 24.9 | |
-| Efficiency at 10 uA, model (%) | 47.67 | 49.24 | 45.46 | at least 40 at tt (model_efficiency_10u) |
-| Efficiency at 10 uA, transistors (%) | 46.75 | | | |
-| Agreement at 10 uA (pp) | 0.92 | | | at most 3 (model_agreement_10u) |
+| Toggle step at 300 uA, model (mV) | 28.1 | 30.9 | 25.0 | |
+| Efficiency at 10 uA, model (%) | 43.98 | 45.35 | 41.92 | at least 40 at tt (model_efficiency_10u) |
+| Efficiency at 10 uA, transistors (%) | 44.41 | | | |
+| Agreement at 10 uA (pp) | 0.44 | | | at most 3 (model_agreement_10u) |
 | Decisions a second at 10 uA, model (millions) | 15.6 | 15.3 | 16.1 | |
 | kc (4/9 for an ideal 3:1 Dickson) | 0.392 | 0.393 | 0.393 | |
 | Rfsl (ohm) | 73.8 | 83.1 | 74.7 | |
 
-The least efficiency from 100 to 400 uA is at 100 uA at every corner, where the gate and control energy weigh most against the output power. Below 100 uA the efficiency falls with the load, to 47% at 10 uA at tt. At 10 uA and tt, bench efficiency gives 4.5 uW of the 11.2 uW input to the control, 2.5 uW of it in the comparator and 1.6 uW in the light-load block, whose 32 fJ a cycle is about twice its 15 fJ budget. The model holds no leakage of the stage at 85 C, so at ff_hot it reads 45.5% at 10 uA where the transistors give 41.0%.
+The least efficiency from 100 to 400 uA is at 100 uA at every corner, where the gate and control energy weigh most against the output power. Below 100 uA the efficiency falls with the load, to 44% at 10 uA at tt. At 10 uA and tt, bench efficiency gives 5.1 uW of the 11.9 uW input to the control, 2.3 uW of it in the comparator and 2.5 uW in the light-load block, whose drawn divider and mode logic take 47.5 fJ a cycle, three times their 15 fJ budget. The model holds no leakage of the stage at 85 C, so at ff_hot it reads 41.9% at 10 uA where the transistors give 37.9%.
 
 | Loss, 1.8 V, model (uW) | 300 uA tt | 300 uA ss_cold | 300 uA ff_hot | 10 uA tt |
 |---|---|---|---|---|
@@ -100,7 +100,7 @@ The least efficiency from 100 to 400 uA is at 100 uA at every corner, where the 
 | Conduction | 1.8 | 2.3 | 1.9 | 0.00 |
 | Bottom plate | 3.8 | 3.4 | 4.3 | 0.14 |
 | Gate | 16.4 | 14.1 | 20.0 | 0.60 |
-| Control | 19.9 | 18.2 | 22.4 | 4.34 |
+| Control | 23.7 | 21.7 | 26.5 | 5.27 |
 
 The trip point carries the comparator's untrimmed offset and its noise. The offset is the input pair's alone, 2.79 mV (one sigma) from the pair's gate area and the kit's pfet_01v8 threshold mismatch parameter (sw_mm_vth0_sky130_fd_pr__pfet_01v8, 5.856 mV um, in the kit's continuous model file models_global.spice). The noise is only an estimate. The comparator is not a linear circuit, so bench comparator_noise freezes it at its mid-integration bias and integrates the .noise output over 1/(2 Tint), which gives the order of the decision noise rather than its exact figure. The MOS devices make about 99% of it and the poly resistors about 1%. The efficiency curve's band is the trip point moved by 3 sigma of the two together either way.
 
@@ -108,41 +108,40 @@ The trip point carries the comparator's untrimmed offset and its noise. The offs
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| regulates_tt: mean output, 200 uA, tt | 470 to 560 mV | 520.8 mV | tt | extracted stage | met |
-| regulates: mean output, 200 uA | 470 to 560 mV | 532.1 mV | ff_hot | extracted stage | met |
-| vout_mean: 10 to 400 uA, 1.7 to 1.9 V | 470 to 560 mV | 537.7 mV | ff_hot, 10 uA, 1.9 V | extracted stage | met |
-| efficiency_300u: 300 uA, 1.8 V, tt | at least 60% | 70.05% | tt | extracted stage | met |
-| wake: 200 uA | at most 2 us | 1.252 us | ss_cold | extracted stage | met |
-| undershoot: 20 to 400 uA step | at most 110 mV | 52.8 mV | tt | extracted stage | met |
-| shutdown_current: ff_hot | at most 3 uA | 0.028 uA | ff_hot | extracted stage, sequencer on kit cells | met |
-| idle_current: tt, no load | at most 10 uA | 1.90 uA | tt | extracted stage, sequencer on kit cells | met |
-| model_efficiency: 100 to 400 uA, 1.8 V | at least 50% | 63.3% | ff_hot | model, parameters from the extracted stage | met |
-| efficiency_300u_stretch (stretch) | at least 70% | 70.05% | tt | extracted stage | met |
-| wake_peak_current (stretch) | at most 5 mA | 3.57 mA | ff_hot | extracted stage | met |
-| loop_settles: mean after the step | 470 to 560 mV | 508.2 mV | ss_cold | extracted stage | met |
-| vout_mean_mismatch: 8 samples, tt | 470 to 560 mV | 524.4 mV | tt, sample 6 | extracted stage | met |
-| wake_mismatch: 8 samples, tt | at most 2 us | 1.111 us | tt, sample 3 | extracted stage | met |
-| model_agreement: efficiency at 300 uA | at most 3 pp | 1.16 pp | ff_hot | model against extracted stage | met |
-| sequencer_bench: failed checks | 0 | 0 | | RTL in Verilator | met |
-| sequencer_reset: unknown outputs | 0 | 0 | | RTL in Icarus | met |
+| regulates_tt: mean output, 200 uA, tt | 470 to 560 mV | 520.7 mV | tt | four blocks extracted | met |
+| regulates: mean output, 200 uA | 470 to 560 mV | 532.4 mV | ff_hot | four blocks extracted | met |
+| vout_mean: 10 to 400 uA, 1.7 to 1.9 V | 470 to 560 mV | 537.3 mV | ff_hot, 10 uA, 1.9 V | four blocks extracted | met |
+| efficiency_300u: 300 uA, 1.8 V, tt | at least 60% | 68.80% | tt | four blocks extracted | met |
+| wake: 200 uA | at most 2 us | 1.332 us | ss_cold | four blocks extracted | met |
+| undershoot: 20 to 400 uA step, 10 ns after a light-load decision | at most 110 mV | 53.3 mV | tt | four blocks extracted | met |
+| shutdown_current: ff_hot | at most 3 uA | 0.028 uA | ff_hot | four blocks extracted, sequencer on kit cells | met |
+| idle_current: tt, no load | at most 10 uA | 2.34 uA | tt | four blocks extracted, sequencer on kit cells | met |
+| model_efficiency: 100 to 400 uA, 1.8 V | at least 50% | 61.3% | ff_hot | model, parameters from the same netlists | met |
+| efficiency_300u_stretch (stretch) | at least 70% | 68.80% | tt | four blocks extracted | missed (stretch, gates nothing) |
+| wake_peak_current (stretch) | at most 5 mA | 3.48 mA | ff_hot | four blocks extracted | met |
+| loop_settles: mean after the step | 470 to 560 mV | 508.1 mV | ss_cold | four blocks extracted | met |
+| vout_mean_mismatch: 8 samples, tt | 470 to 560 mV | 524.2 mV | tt, sample 6 | four blocks extracted | met |
+| wake_mismatch: 8 samples, tt | at most 2 us | 1.129 us | tt, sample 2 | four blocks extracted | met |
+| model_agreement: efficiency at 300 uA | at most 3 pp | 1.19 pp | ff_hot | model against the same netlists | met |
+| sequencer_bench: failed checks | 0 | 0 |  | RTL in Verilator | met |
+| sequencer_reset: unknown outputs | 0 | 0 |  | RTL in Icarus | met |
 | flow_setup_slack | at least 0 ns | 0.171 ns | slow and fast | routed sequencer | met |
 | flow_hold_slack | at least 0 ns | 0.192 ns | slow and fast | routed sequencer | met |
-| flow_violations | 0 | 0 | | routed sequencer | met |
-| pgood_in_regulation (own): en to pgood, 400 uA, 1.7 V, -20 and 85 C | at most 2 us | 1.651 us | every corner | extracted stage | met |
-| pgood_vout_min (own): least vout after pgood, 400 uA, 1.7 V, -20 and 85 C | at least 475 mV | 480.9 mV | ff, -20 C | extracted stage | met |
-| dead_time_12 and dead_time_21 (own): dead time at the switch gates | 0.5 to 1.5 ns | 1.321 ns | ss_cold | extracted stage | met |
-| efficiency_10u (own): 10 uA, 1.8 V, tt | at least 50% | 46.75% | tt | extracted stage | missed, in signoff/pending |
-| efficiency_30u (own): 30 uA, 1.8 V, tt | at least 60% | 60.39% | tt | extracted stage | met |
-| efficiency_100u (own): 100 uA, 1.8 V, tt | at least 65% | 66.75% | tt | extracted stage | met |
-| efficiency_10u_corners (own): 10 uA, 1.8 V, ss_cold and ff_hot | at least 40% | 40.97% | ff_hot | extracted stage | met |
-| idle_current_light (own): no load, mode engaged, tt | at most 2 uA | 1.90 uA | tt | extracted stage, sequencer on kit cells | met |
-| model_agreement_10u (own): efficiency at 10 uA, tt | at most 3 pp | 0.92 pp | tt | model against extracted stage | met |
-| model_efficiency_10u (own): 10 uA, 1.8 V, tt | at least 40% | 47.67% | tt | model, parameters from the extracted stage | met |
-| light_engage (own): decisions before the mode engages | 8 | 8 | every corner | light-load block, schematic | met |
-| light_interval (own): time between decisions in the mode | 79 to 81 ns | 80 ns | every corner | light-load block, schematic | met |
+| flow_violations | 0 | 0 |  | routed sequencer | met |
+| pgood_in_regulation (own): en to pgood, 400 uA, 1.7 V, -20 and 85 C | at most 2 us | 1.651 us | ss_cold, -20 C | four blocks extracted | met |
+| pgood_vout_min (own): least vout after pgood, 400 uA, 1.7 V, -20 and 85 C | at least 475 mV | 483.0 mV | ff, -20 C | four blocks extracted | met |
+| dead_time_12 and dead_time_21 (own): dead time at the switch gates | 0.5 to 1.5 ns | 1.378 ns | ss_cold | clock generator and stage extracted | met |
+| efficiency_10u (own): 10 uA, 1.8 V, tt | at least 50% | 44.41% | tt | four blocks extracted | missed, in signoff/pending |
+| efficiency_30u (own): 30 uA, 1.8 V, tt | at least 60% | 57.94% | tt | four blocks extracted | missed, in signoff/pending |
+| efficiency_100u (own): 100 uA, 1.8 V, tt | at least 65% | 65.10% | tt | four blocks extracted | met |
+| efficiency_10u_corners (own): 10 uA, 1.8 V, ss_cold and ff_hot | at least 40% | 37.87% | ff_hot | four blocks extracted | missed, in signoff/pending |
+| idle_current_light (own): no load, light-load mode engaged, tt | at most 2 uA | 2.34 uA | tt | four blocks extracted, sequencer on kit cells | missed, in signoff/pending |
+| model_agreement_10u (own): efficiency at 10 uA, tt | at most 3 pp | 0.44 pp | tt | model against the same netlists | met |
+| model_efficiency_10u (own): model at 10 uA, 1.8 V, tt | at least 40% | 43.98% | tt | model, parameters from the same netlists | met |
+| light_engage and light_interval (own): decisions before the mode engages, time between decisions in it | 8; 79 to 81 ns | 8; 80 ns | every corner | four blocks extracted | met |
 | full_rate_output (stage): open loop, one toggle every 20 ns, 400 uA, 1.7 V | at least 470 mV | 517.6 mV | ss_cold | extracted stage | met |
 
-"Worst" is the figure nearest its limit over the corners, the `at` points and the mismatch samples that the row names. Extracted stage means that the whole-circuit bench simulates the power stage extracted from its layout (capacitance only) with the other analog blocks as schematics, which signoff labels "on the schematic" because not every block is drawn. The rows marked own are the project's, in signoff/railsc.toml, and full_rate_output is the drawn stage's row in signoff/railsc_stage.toml, whose run also requires zero DRC errors and an LVS match. efficiency_10u is missed by 3.3 points after three recorded attempts and stands in signoff/pending with that figure. The stretch rows gate nothing.
+"Worst" is the figure nearest its limit over the corners, the `at` points and the mismatch samples that the row names. Four blocks extracted means that the whole-circuit bench simulates the power stage, clock generator, light-load block and soft-start extracted from their layouts (capacitance only) with the comparator as its schematic with estimated wire loads, which signoff labels "on the schematic" because the comparator's drawing is not simulated. The rows marked own are the project's, in signoff/railsc.toml, and full_rate_output is the drawn stage's row in signoff/railsc_stage.toml, whose run also requires zero DRC errors and an LVS match. The four own rows that are missed all lost their margin when the light-load block and the clock generator were drawn (doc/design_notes.md, Drawn blocks), and signoff/pending lists them with their figures. The stretch rows gate nothing.
 
 ## Sequencer
 
@@ -159,8 +158,8 @@ The stock OpenROAD flow takes the sequencer through sky130_fd_sc_hd (scripts/flo
 | Stage | gate energy of switches and drivers, 1.7 V (pJ per period) | 2.02 | 1.95 | 2.13 | at most 2 |
 | Stage | Cb1, Cb2 as a share of C1 (%) | 0.80 | 0.72 | 0.90 | at most 1.2 |
 | Stage | on-chip output capacitance (pF) | 590 | 601 | 579 | at least 500 |
-| Clock generator | dead time at the switch gates (ns) | 0.97 to 0.98 | 1.31 to 1.32 | 0.78 | 0.5 to 1.5 (own rows) |
-| Clock generator | energy a period with the stage's drivers as load, 1.8 V (pJ) | 1.31 | 1.29 | 1.33 | |
+| Clock generator | dead time at the switch gates (ns) | 0.99 to 1.00 | 1.37 to 1.38 | 0.77 | 0.5 to 1.5 (own rows) |
+| Clock generator | energy a period with the stage's drivers as load, 1.8 V (pJ) | 1.59 | 1.58 | 1.62 | |
 | Comparator | regulation threshold above inn (mV) | 15.5 | 11.0 | 20.5 | 15 by design |
 | Comparator | check threshold relative to inn (mV) | -18.7 | -20.8 | -10.0 | about 30 under the regulation threshold |
 | Comparator | energy of a decision 15 mV above the trip point (fJ) | 149 | 113 | 185 | at most 150 at tt |
@@ -170,11 +169,11 @@ The stock OpenROAD flow takes the sequencer through sky130_fd_sc_hd (scripts/flo
 | Comparator | clock to above, 20 mV over the check threshold (ns) | 5.3 | 8.5 | 4.6 | within the 10 ns clock-high phase |
 | Comparator | input-referred noise, .noise estimate at 1.8 V (uV rms) | 366 | 295 | 454 | |
 | Comparator | untrimmed offset of the pair, one sigma (mV) | 2.79 | 2.79 | 2.79 | |
-| Light-load block | energy a 50 MHz cycle in the mode (fJ) | 31.9 | 27.6 | 38.6 | at most 15 at tt |
-| Soft-start | ramp time constant (us) | 0.36 | 0.43 | 0.29 | about 0.33 |
+| Light-load block | energy a 50 MHz cycle in the mode (fJ) | 47.5 | 41.5 | 56.6 | at most 15 at tt |
+| Soft-start | ramp time constant (us) | 0.375 | 0.449 | 0.307 | 0.25 to 0.5 (own row) |
 | Sequencer | leakage after pgood on kit cells, 1.8 V (nA) | 3.5 | 2.4 | 9.9 | |
 
-The stage's full_rate_output, gate energy and Cb figures come from `signoff run signoff/railsc_stage.toml` on the extracted stage at 1.7 V and 400 uA, and its Ro from `signoff sim signoff/railsc.toml stage --corner CORNER --samples 0` at the corner's supply, on the redrawn switches (commit 7855f71). The dead times and the light-load block's energy come from the rows of `signoff run signoff/railsc.toml` in the CI run on commit 5777606 at the corner's supply, and the output capacitance, clock generator energy and noise from the model bench of that run at 1.8 V. The comparator figures come from `signoff sim signoff/railsc.toml comparator --corner CORNER --samples 0` at the corner's supply on the circuit of commit b4b5798, which has not changed since. The soft-start figures come from commit 393f951 and the sequencer leakage from the CI run on commit 9644790, and neither circuit has changed since. Over 8 mismatch samples at tt (`--samples 8`, commit b4b5798), the regulation threshold lies between 7.6 and 18.9 mV above inn (sigma 3.55 mV) and the check threshold between -26.1 and -16.7 mV (sigma 3.03 mV). The comparator misses its speed budget, the light-load block its energy budget and the drawn stage its gate-energy budget at tt and ff_hot, as doc/design_notes.md records and signoff/pending lists. The loop still regulates at every corner, because an undecided cycle counts as no toggle and the next decision sees more overdrive.
+The stage's full_rate_output, gate energy and Cb figures come from `signoff run signoff/railsc_stage.toml` on the extracted stage at 1.7 V and 400 uA, and its Ro from `signoff sim signoff/railsc.toml stage --corner CORNER --samples 0` at the corner's supply, on the redrawn switches (commit 7855f71). The dead times and the light-load block's energy come from the rows of `signoff run signoff/railsc.toml` in the CI run on commit b1e296b at the corner's supply, with the clock generator and the light-load block extracted, and the output capacitance, clock generator energy and noise from the model bench of that run at 1.8 V. The soft-start's time constant comes from `signoff run signoff/railsc_softstart.toml` in the same CI run, on the extracted soft-start. The comparator figures come from `signoff sim signoff/railsc.toml comparator --corner CORNER --samples 0` at the corner's supply on the schematic of commit b4b5798, whose circuit has not changed since, and the drawn comparator's figures are in doc/design_notes.md (Drawn blocks). The sequencer leakage comes from the CI run on commit 9644790, and that circuit has not changed since. Over 8 mismatch samples at tt (`--samples 8`, commit b4b5798), the regulation threshold lies between 7.6 and 18.9 mV above inn (sigma 3.55 mV) and the check threshold between -26.1 and -16.7 mV (sigma 3.03 mV). The comparator misses its speed budget, the light-load block its energy budget and the drawn stage its gate-energy budget at tt and ff_hot, as doc/design_notes.md records and signoff/pending lists. The loop still regulates at every corner, because an undecided cycle counts as no toggle and the next decision sees more overdrive.
 
 The block benches were also run at the crossings of the ranges (slow and cold, fast and hot at low supply, and passives against transistors). doc/crossings.md gives every figure with its command.
 
@@ -182,7 +181,17 @@ The block benches were also run at the crossings of the ranges (slow and cold, f
 
 ![Drawn power stage](railsc_stage_layout.png)
 
-C1 and C2 are the two 5 x 11 arrays of 30 x 30 um MIM units on the left, each column strapped straight down to its switch. The decoupling MIM (vout to vss) is the 6 x 12 array on the right, over the PMOS decoupling gates (vout to vin). The switches and their driver chains lie in one strip along the lower edge, each group in its own tap ring, with S3 in a p-well inside deep n-well. The ports p1, p2, vout, vin and vss are labelled on the metal 4 rails at the bottom. `make layout` draws build/layout/railsc_stage.gds from layout/railsc_stage.tcl, and `make layout-png` writes this picture. The layout has zero DRC errors and matches its schematic in LVS.
+C1 and C2 are the two 5 x 11 arrays of 30 x 30 um MIM units on the left, each column strapped straight down to its switch. The decoupling MIM (vout to vss) is the 6 x 12 array on the right, over the PMOS decoupling gates (vout to vin). The switches and their driver chains lie in one strip along the lower edge, each group in its own tap ring, with S3 in a p-well inside deep n-well. The ports p1, p2, vout, vin and vss are labelled on the metal 4 rails at the bottom.
+
+![Drawn comparator](railsc_comparator_layout.png)
+
+The comparator (63.9 x 19.1 um) has ctailcheck and ctail on the left. The input pair is one ABBA row of ten 3.2 um fingers with a short row for the 1.1 um fingers, in its own well on common, with the check fingers and halves of their source switch in an xsource well on each side and the parked dummies in the vin well on the right. The latch and the logic lie in the lower rows. The drawing has zero DRC errors and matches its schematic in LVS, but its wiring moves the trip points at ss_cold, so the whole-circuit figures of this datasheet simulate the comparator's schematic with estimated wire loads (doc/design_notes.md, Drawn blocks).
+
+| Clock generator | Light-load block | Soft-start |
+|---|---|---|
+| ![Drawn clock generator](railsc_clkgen_layout.png) | ![Drawn light-load block](railsc_lightload_layout.png) | ![Drawn soft-start](railsc_softstart_layout.png) |
+
+The clock generator (27.1 x 11.8 um) has its two phase paths in two rows mirrored about a shared vss rail. The light-load block (32.7 x 8.5 um) has bits 0 and 1 of the divider on the left, drawn with shared n and p gates, then the pass devices, the decision gate and the latches. The soft-start (42.5 x 39.9 um) lies under its 3 pF MIM, with the six res_high_po segments (the outer two tied off as dummies) and the switches beside the resistor's ends. `make layout` draws every block from layout/, and `make layout-png` writes these pictures. Every drawn block has zero DRC errors and matches its schematic in LVS in its own configuration.
 
 ## Limits of use
 

@@ -84,7 +84,7 @@ On the extracted stage at 1.7 V and 400 uA (`signoff run signoff/railsc_stage.to
 
 ## Drawn blocks
 
-The comparator, the clock generator, the light-load block and the soft-start are drawn by layout/railsc_comparator.tcl, layout/railsc_clkgen.tcl, layout/railsc_lightload.tcl and layout/railsc_softstart.tcl. Each places the kit's generators and joins them with straight straps, and each sources layout/paint.tcl, which holds the painting helpers that the stage script used to carry and the GDS writer. Each block has its own configuration of kind analog. The figures below come from `signoff run signoff/railsc_BLOCK.toml -j 2` and `signoff sim` on the working tree that became the commit of these notes, before its CI run.
+The comparator, the clock generator, the light-load block and the soft-start are drawn by layout/railsc_comparator.tcl, layout/railsc_clkgen.tcl, layout/railsc_lightload.tcl and layout/railsc_softstart.tcl. Each places the kit's generators and joins them with straight straps, and each sources layout/paint.tcl, which holds the painting helpers that the stage script used to carry and the GDS writer. Each block has its own configuration of kind analog. The figures below come from `signoff run signoff/railsc_BLOCK.toml -j 2` and `signoff sim` on the working tree of commit 5d91eff before it was committed, and the CI runs on commits 5d91eff and b1e296b gave the same figures for every row of signoff/railsc.toml.
 
 | Block | Size (um) | LVS area (um2) | Own rows | Result |
 |---|---|---|---|---|
@@ -148,6 +148,9 @@ With the clock generator, light-load block and soft-start extracted and the comp
 The load step at ss_cold first stopped with "light-load mode not engaged at the step's earliest time". With the clock generator and the soft-start both extracted, a request fell within eight decisions of 2.9 us, so the mode had left and not yet come back. Each block alone passed. The bench now waits up to 1 us past 2.9 us for the mode to engage before it places the step.
 
 ### Time first
+
+The whole of `.ci/run` on commit b1e296b, with these blocks, took 2152 s of wall time and 9,719 s of CPU time on 8 cores (README, Results).
+
 
 Each row is `signoff sim CONFIG efficiency --corner tt --samples 0 --at iload=10e-6`, with CONFIG a copy of signoff/railsc.toml in build/ that gives one more cell its layout. The runs shared the machine with two to five other simulations, which moves cpu_s by a tenth or more, so the rows compare only roughly.
 
@@ -639,6 +642,8 @@ or 50 million where T is under 8 Tclk. Every toggle costs one request at the com
 ## Planted fault in the light-load block
 
 The mode_stuck patch wires run, in place of light_b, to the gate that forms decide, so decide follows run and the comparator decides on every clock edge, as a designer could do by taking the adjacent net. The light-load bench then sees no skipped edge, prints engage_decisions 24 and interval_ns 20, and the model books 50 million decisions a second. In the CI run on commit b4b5798 row model_efficiency_10u read 33.02% against at least 40% with the patch, against 47.46% without it.
+
+Once the light-load block was drawn, the whole circuit simulated its extracted layout, and a patch of the schematic alone no longer reached the model. The CI run on commit 5d91eff therefore reported mode_stuck as not caught (model_efficiency_10u stayed at 43.98%). The patch now makes the same slip in layout/railsc_lightload.tcl too, so the drawing still matches the patched schematic in LVS and the extracted block carries the fault, and the fault builds the layouts before it runs.
 
 ## Light-load benches and faults
 
