@@ -66,7 +66,7 @@ The pictures are written by `make layout-png` (scripts/layout_png.py) from the G
 | vout | output | 0.50 V | 10 to 400 uA, 100 pF of load capacitance outside the macro |
 | vref | input | 0.50 V | disconnected in shutdown |
 | clk | input | vin logic | 50 MHz, keeps running in shutdown |
-| en | input | vin logic | asynchronous, high to run |
+| en | input | vin logic | asynchronous, high to run; hold low until vin is within 1.7 to 1.9 V |
 | pgood | output | vin logic | high once the rail is in regulation |
 
 ## Results

@@ -40,27 +40,27 @@ The wake plot shows vout from bench wake at tt (1.8 V) and ss_cold (1.7 V) with 
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| Mean output (mV) | 200 uA processor load, 1.8 V (tt), 1.7 V (ss_cold), 1.9 V (ff_hot) | 520.8 | 514.1 | 532.1 | 470 to 560 |
-| Mean output (mV) | 10 uA, 1.7 V | 520.4 | 517.5 | 524.7 | 470 to 560 |
-| Mean output (mV) | 10 uA, 1.9 V | 534.4 | 532.0 | 537.7 | 470 to 560 |
-| Mean output (mV) | 400 uA, 1.7 V | 505.2 | 503.3 | 506.6 | 470 to 560 |
-| Mean output (mV) | 400 uA, 1.9 V | 520.6 | 520.5 | 529.9 | 470 to 560 |
-| Efficiency (%) | 300 uA, 1.8 V | 70.05 | | | at least 60 (70 stretch) |
-| Efficiency (%) | 100 uA, 1.8 V | 66.75 | | | at least 65 (own row) |
-| Efficiency (%) | 30 uA, 1.8 V | 60.39 | | | at least 60 (own row) |
-| Efficiency (%) | 10 uA, 1.8 V | 46.75 | 48.78 | 40.97 | at least 50 at tt, missed, and 40 at ss_cold and ff_hot (own rows) |
-| Least efficiency, model (%) | 100 to 400 uA, 1.8 V, trip point at plus and minus 3 sigma | 65.9 | 68.0 | 63.3 | at least 50 |
-| Wake time (us) | en to vout staying above 475 mV, 200 uA | 1.048 | 1.252 | 0.729 | at most 2 |
-| Peak input current in wake (mA) | 200 uA | 2.79 | 2.56 | 3.57 | at most 5 (stretch) |
-| Undershoot (mV) | 20 to 400 uA step, 2 ns edge, 10 ns after a decision of the light-load mode | 52.8 | 47.5 | 44.8 | at most 110 |
-| Mean output after the step (mV) | 400 uA | 516.5 | 508.2 | 525.5 | 470 to 560 |
-| en to pgood (us) | 400 uA, 1.7 V, at -20 C and 85 C | 1.651 | 1.651 | 1.651 | at most 2 (own row) |
-| Least vout after pgood (mV) | 400 uA, 1.7 V, -20 C / 85 C | 486.6 / 488.9 | 487.3 / 492.6 | 480.9 / 487.4 | at least 475 (own row) |
+| Mean output (mV) | 200 uA processor load, 1.8 V (tt), 1.7 V (ss_cold), 1.9 V (ff_hot) | 520.7 | | 532.4 | 470 to 560 |
+| Mean output (mV) | 10 uA, 1.7 V | | | | 470 to 560 |
+| Mean output (mV) | 10 uA, 1.9 V | | | 537.3 | 470 to 560 |
+| Mean output (mV) | 400 uA, 1.7 V | | | | 470 to 560 |
+| Mean output (mV) | 400 uA, 1.9 V | | | | 470 to 560 |
+| Efficiency (%) | 300 uA, 1.8 V | 68.80 | 70.28 | 66.44 | at least 60, met; 70 stretch, missed |
+| Efficiency (%) | 100 uA, 1.8 V | 65.10 | | | at least 65 (own row), met |
+| Efficiency (%) | 30 uA, 1.8 V | 57.94 | | | at least 60 (own row), missed |
+| Efficiency (%) | 10 uA, 1.8 V | 44.41 | | 37.87 | at least 50 at tt, missed, and 40 at ss_cold and ff_hot, missed at ff_hot (own rows) |
+| Least efficiency, model (%) | 100 to 400 uA, 1.8 V, trip point at plus and minus 3 sigma | 64.0 | 66.2 | 61.3 | at least 50 |
+| Wake time (us) | en to vout staying above 475 mV, 200 uA | | 1.332 | | at most 2 |
+| Peak input current in wake (mA) | 200 uA | | | 3.48 | at most 5 (stretch) |
+| Undershoot (mV) | 20 to 400 uA step, 2 ns edge, 10 ns after a decision of the light-load mode | 53.3 | | | at most 110 |
+| Mean output after the step (mV) | 400 uA | | 508.1 | | 470 to 560 |
+| en to pgood (us) | 400 uA, 1.7 V, at -20 C and 85 C | | 1.651 at -20 C | | at most 2 (own row) |
+| Least vout after pgood (mV) | 400 uA, 1.7 V, at -20 C and 85 C | | | 483.0 at -20 C | at least 475 (own row) |
 | Shutdown supply current (uA) | en low, clk running | | | 0.028 | at most 3 at ff_hot |
-| Idle supply current (uA) | no load, light-load mode engaged | 1.90 | | | at most 10 at tt, and 2 with the mode engaged (own row) |
-| clk pin capacitance (fF) | charge a rising edge over vdd, 20 fF of it estimated wire | 26.1 to 27.3 | 29.1 | 25.3 | |
+| Idle supply current (uA) | no load, light-load mode engaged | 2.34 | | | at most 10 at tt, met, and 2 with the mode engaged (own row), missed |
+| clk pin capacitance (fF) | charge a rising edge over vdd, 20 fF of it estimated wire | | | | |
 
-The corners are tt (1.8 V, 25 C), ss_cold (1.7 V, -20 C, res and cap high) and ff_hot (1.9 V, 85 C, res and cap low), and a row's own supply or temperature replaces the corner's. The ss_cold column of the pgood rows is slow silicon with high passives at both temperatures, and likewise for the others. Over 8 mismatch samples at tt, the mean output at 200 uA lies between 517.6 and 524.4 mV and the wake time between 1.008 and 1.111 us.
+The corners are tt (1.8 V, 25 C), ss_cold (1.7 V, -20 C, res and cap high) and ff_hot (1.9 V, 85 C, res and cap low), and a row's own supply or temperature replaces the corner's. The ss_cold column of the pgood rows is slow silicon with high passives at both temperatures, and likewise for the others. Every figure of the table comes from the CI run on commit b1e296b, the run of the Sign-off rows below. The figures kept from that run are each row's figure nearest its limit, with the corner and condition where it fell, and the model bench's figures at each corner, which give the efficiency at 300 uA at ss_cold and ff_hot. The other cells are empty, the clk pin row's among them. Over 8 mismatch samples at tt in the same run, the mean output at 200 uA nearest its limits is 524.2 mV (sample 6) and the longest wake time is 1.129 us (sample 2).
 
 The efficiency is taken between two toggles into phase 1 at least 1.3 us apart, the second chosen where vout is nearest its starting value, with the input energy corrected for the energy stored at vout. With no load the stage stops toggling after the wake and vout rests above the threshold, so the idle current is the comparator's, the light-load block's and the leakage. The idle window (2.2 to 2.6 us) opens after the mode has engaged, and bench idle prints iin_light_ua only if the mode held through it. Before the light-load mode the idle current was 5.88 uA.
 
@@ -195,6 +195,7 @@ The clock generator (27.1 x 11.8 um) has its two phase paths in two rows mirrore
 
 ## Limits of use
 
+- en must be low while vin rises. The sequencer is reset only by en low, so with en high through the supply ramp it can power up with pgood high and the stage stopped, a state that only en low clears.
 - The clock must keep running while en is high. pgood stays high if the clock stops, but the rail then collapses under load, because no decision is made.
 - The reference is expected through a source impedance of about 10 kohm. A much higher impedance slows the ramp and lets the check decisions kick the reference further (inn falls by up to 19.6 mV at ff_hot when a check starts, with the 100 kohm and 3 pF reference of bench comparator, schematic, on commit ed46fb7, before the comparator's energy was cut, and not measured since).
 - At light load the first check after the wake adds one packet, a step as large as those under Operation (up to about 50 mV at 1.9 V), which the load then discharges.
