@@ -1,6 +1,7 @@
 """Railsc model bench."""
 
 import argparse
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -25,6 +26,10 @@ TOGGLE_FAST = 20e-9
 TOGGLE_SLOW = 200e-9
 REFERENCE = 0.5
 BENCH_LOAD_CAPACITANCE = 100e-12
+
+# ngspice runs at once, each on one thread: the two whole-circuit decks and
+# the block decks in turn, so the bench lasts about as long as its longest deck
+WORKERS = 3
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -193,8 +198,24 @@ def main(argv=None):
         cells.write_text(kit_cells(texts, (kit / CELL_LIBRARY).read_text()))
         coefficient = model.mismatch_coefficient((kit / model.MISMATCH_FILE).read_text())
 
-        # Simulate the blocks
-        blocks = {bench: simulate(bench, folder / bench, header, netlist, cells) for bench in REQUIRED}
+        # Simulate the whole circuit at the compared load, and at light load at
+        # the typical corner, beside the blocks; the whole-circuit decks take longest and go first
+        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            try:
+                light_job = None
+                if corner == LIGHT_CORNER:
+                    light_job = pool.submit(transistor_efficiency, folder / "efficiency_light", header, netlist,
+                                            cells, LIGHT_LOAD)
+                compared_job = pool.submit(transistor_efficiency, folder / "efficiency", header, netlist, cells,
+                                           COMPARED_LOAD)
+                block_jobs = {bench: pool.submit(simulate, bench, folder / bench, header, netlist, cells)
+                              for bench in REQUIRED}
+                blocks = {bench: job.result() for bench, job in block_jobs.items()}
+                measured = compared_job.result()
+                measured_light = light_job.result() if light_job is not None else None
+            except BaseException:
+                pool.shutdown(wait=True, cancel_futures=True)
+                raise
         params = parameters(vin, blocks["stage"], blocks["comparator"], blocks["clkgen"], blocks["lightload"],
                             blocks["comparator_noise"], blocks["sequencer_leakage"], coefficient)
 
@@ -202,12 +223,6 @@ def main(argv=None):
         least = model.least_efficiency(params, LOADS)
         compared = model.operating_point(params, COMPARED_LOAD)
         light = model.operating_point(params, LIGHT_LOAD)
-
-        # Run the whole circuit at the compared load, and at light load at the typical corner
-        measured = transistor_efficiency(folder / "efficiency", header, netlist, cells, COMPARED_LOAD)
-        measured_light = None
-        if corner == LIGHT_CORNER:
-            measured_light = transistor_efficiency(folder / "efficiency_light", header, netlist, cells, LIGHT_LOAD)
     except (OSError, BenchError, model.ModelError) as error:
         log(f"failed at {corner}: {error}")
         return 1

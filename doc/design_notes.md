@@ -223,6 +223,12 @@ Every deck now uses 500 ps except the load step, which uses 200 ps (68 s of CPU 
 
 The light-load decks stop as soon as their window closes. Up to 100 uA the efficiency deck stops at the first toggle into phase 1 at least 1.3 us after the window's opening edge, and the regulation deck up to 150 uA at the second toggle into phase 1 after 2.5 us, which closes one whole toggle cycle. The 10 uA regulation deck at 1.9 V and tt then stopped at 9.6 us instead of 15.5 us (`signoff sim signoff/railsc.toml regulation --corner tt --samples 0 --at iload=10e-6 --at vdd=1.9`, on the working tree before commit b4b5798). The load step now waits for a decision of the light-load mode, so it lands between 2.9 and 3.0 us.
 
+### Model bench time-out
+
+The model bench ran its eight decks one after another: at tt the six block decks, then the efficiency deck at 300 uA and at 10 uA. In `.ci/run` on a clean clone of commit afedf2f (8 cores, a machine on which bench lightload on the schematic took 66.6 s of CPU alone, where an earlier version of the block took 33.1 s in the runs under Light-load mode block, Testbench), the tt run had not finished after its 30 minutes: the block decks took 443 s of CPU and the efficiency deck at 300 uA 536 s, and the 10 uA deck was still running. model_efficiency, model_agreement, model_agreement_10u and model_efficiency_10u gave no value, and the mode_stuck fault, whose row is model_efficiency_10u, could catch nothing. The whole run took 5661 s of wall time and 29,938 s of CPU time.
+
+The bench now runs its decks on three workers, one ngspice thread each, the two whole-circuit decks first, so it lasts about as long as its longest deck. Each deck keeps its own folder and input, so the figures do not move: `signoff sim signoff/railsc.toml model --corner tt --samples 0` then took 12.1 minutes of wall time beside the same command at ff_hot, and gave 64.04%, 0.71 pp, 43.98% and 0.44 pp, the figures of the CI run on commit b1e296b.
+
 ## Measurements
 
 - The efficiency correction first took all 730 pF at vout as capacitance to vss, and moved the figure the wrong way on real records. The 450 pF of PMOS decoupling has its gate on vout and its channel on vin, so its energy falls as vout rises. The correction now takes 280 pF to vss and 450 pF to vin. It stays small because the window ends where vout is nearest its starting value, and on the extracted record at tt the 2.000 us window ends 0.003 mV from its start.
