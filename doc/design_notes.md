@@ -229,6 +229,8 @@ The model bench ran its eight decks one after another: at tt the six block decks
 
 The bench now runs its decks on three workers, one ngspice thread each, the two whole-circuit decks first, so it lasts about as long as its longest deck. Each deck keeps its own folder and input, so the figures do not move: `signoff sim signoff/railsc.toml model --corner tt --samples 0` then took 12.1 minutes of wall time beside the same command at ff_hot, and gave 64.04%, 0.71 pp, 43.98% and 0.44 pp, the figures of the CI run on commit b1e296b.
 
+In the next `.ci/run` on a clean clone, of commit 779b431, the model bench at tt finished in about 19 minutes, but the regulation deck at ff_hot, 10 uA and 1.9 V had not finished after its 20 minutes, so vout_mean gave no value at that point. On the run on afedf2f that deck had taken 981.7 s of CPU, and with eight or more simulations sharing the eight cores a deck takes about 1.3 times its CPU time in wall time. The regulation and efficiency benches, whose longest decks take 700 to 1000 s of CPU on this machine, now have 30 minutes, the most that signoff allows a run. The time-out is the wall time that signoff waits for a run; no deck, step or stopping count changed.
+
 ## Measurements
 
 - The efficiency correction first took all 730 pF at vout as capacitance to vss, and moved the figure the wrong way on real records. The 450 pF of PMOS decoupling has its gate on vout and its channel on vin, so its energy falls as vout rises. The correction now takes 280 pF to vss and 450 pF to vin. It stays small because the window ends where vout is nearest its starting value, and on the extracted record at tt the 2.000 us window ends 0.003 mV from its start.
